@@ -1,0 +1,2 @@
+fin = 860e6
+error_deg = [0.0, 3.0, 0.0, 0.0, 0.0, 0.0, 1.0, 0.0]

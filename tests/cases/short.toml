@@ -1,0 +1,2 @@
+fin = 860e6
+periods = 3
