@@ -1,0 +1,141 @@
+octave_cascade sequence selection from three seeds
+
+.include ../circuits/octave_cascade.sp
+.include ../circuits/octave_invl.sp
+
+.param vdd=1.2 fin=860e6 seedcase=0
+.param tper={1/fin} tedge=60p
+.csparam fin={fin}
+.csparam vhalf={vdd/2}
+
+* SEED PHASES
+* Phases are degrees of lag. The plan's seed puts inputs 7, 0, 1 and 2 at 0 and inputs 3 to 6 at 180.
+* seedcase 1 adds 135-degree content: even inputs are delayed by 20 degrees and odd inputs advanced by 20.
+* seedcase 2 adds leading content: input k is advanced by 20 degrees times its offset (0, 1, 2, -1) from
+* the polarity's reference input (0 or 4), which moves it 4/9 of the way toward the leading sequence.
+.param alt={seedcase==1 ? 20 : 0} lead={seedcase==2 ? 20 : 0}
+.param ph0={360 + alt}
+.param ph1={360 - alt - lead}
+.param ph2={360 + alt - 2*lead}
+.param ph3={540 - alt + lead}
+.param ph4={540 + alt}
+.param ph5={540 - alt - lead}
+.param ph6={540 + alt - 2*lead}
+.param ph7={360 - alt + lead}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+
+* SEED DRIVERS
+.subckt seed_chain in out vdd vss
+xmp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xmn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u
+.ends seed_chain
+
+vs0 p0 0 pulse(0 {vdd} {ph0/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs1 p1 0 pulse(0 {vdd} {ph1/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs2 p2 0 pulse(0 {vdd} {ph2/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs3 p3 0 pulse(0 {vdd} {ph3/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs4 p4 0 pulse(0 {vdd} {ph4/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs5 p5 0 pulse(0 {vdd} {ph5/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs6 p6 0 pulse(0 {vdd} {ph6/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs7 p7 0 pulse(0 {vdd} {ph7/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+xd0 p0 c0 vaux 0 seed_chain
+xd1 p1 c1 vaux 0 seed_chain
+xd2 p2 c2 vaux 0 seed_chain
+xd3 p3 c3 vaux 0 seed_chain
+xd4 p4 c4 vaux 0 seed_chain
+xd5 p5 c5 vaux 0 seed_chain
+xd6 p6 c6 vaux 0 seed_chain
+xd7 p7 c7 vaux 0 seed_chain
+xwi0 c0 0 cparasitic c=8f
+xwi1 c1 0 cparasitic c=8f
+xwi2 c2 0 cparasitic c=8f
+xwi3 c3 0 cparasitic c=8f
+xwi4 c4 0 cparasitic c=8f
+xwi5 c5 0 cparasitic c=8f
+xwi6 c6 0 cparasitic c=8f
+xwi7 c7 0 cparasitic c=8f
+
+* CASCADE
+xdut c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 octave_cascade
+
+* DRIVER INPUT LOADS
+xld0 lo0 q0 vaux 0 octave_invl
+xld1 lo1 q1 vaux 0 octave_invl
+xld2 lo2 q2 vaux 0 octave_invl
+xld3 lo3 q3 vaux 0 octave_invl
+xld4 lo4 q4 vaux 0 octave_invl
+xld5 lo5 q5 vaux 0 octave_invl
+xld6 lo6 q6 vaux 0 octave_invl
+xld7 lo7 q7 vaux 0 octave_invl
+xwo0 lo0 0 cparasitic c=8f
+xwo1 lo1 0 cparasitic c=8f
+xwo2 lo2 0 cparasitic c=8f
+xwo3 lo3 0 cparasitic c=8f
+xwo4 lo4 0 cparasitic c=8f
+xwo5 lo5 0 cparasitic c=8f
+xwo6 lo6 0 cparasitic c=8f
+xwo7 lo7 0 cparasitic c=8f
+
+* Only the last 4.5 periods are kept, since the first ten settle the cascade.
+.tran {tper/1000} {14*tper} {9.5*tper} {tper/1000}
+
+.control
+save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lo.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
+
+* PHASES
+* Each output's phase is the mean of its four rising edges, and its duty cycle that of the first three. Stale values are cleared first, so that an
+* output with a missing edge stops the run instead of reusing the previous result.
+let tper = 1/fin
+let tstart = 10*tper
+let x = vector(8)
+let duty = vector(8)
+let swing = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  let edges = 0
+  let high = 0
+  foreach n 1 2 3
+    unlet trise tfall
+    meas tran trise when v(lo$k)=$&vhalf rise=$n from=$&tstart
+    meas tran tfall when v(lo$k)=$&vhalf fall=1 from=trise
+    let edges = edges + trise*fin - $n
+    let high = high + (tfall - trise)*fin
+  end
+  unlet trise
+  meas tran trise when v(lo$k)=$&vhalf rise=4 from=$&tstart
+  let edges = edges + trise*fin - 4
+  meas tran vmax max v(lo$k) from=$&tstart
+  meas tran vmin min v(lo$k) from=$&tstart
+  let x[$k] = edges/4 - $k/8
+  let duty[$k] = 100*high/3
+  let swing[$k] = (vmax - vmin)/(2*vhalf)
+end
+
+* phases about the circular mean, in degrees
+let sinsum = mean(sin(2*pi*x))
+let cossum = mean(cos(2*pi*x))
+let centre = atan(sinsum/cossum)/(2*pi) + (cossum lt 0)*0.5
+let x = x - floor(x - centre + 0.5)
+let phi = 360*(x - mean(x))
+let max_phase_deg = vecmax(abs(phi))
+let min_swing = vecmin(swing)
+let max_duty_error_pct = vecmax(abs(duty - 50))
+meas tran supply avg i(vdd) from=$&tstart
+let supply_ma = -1000*supply
+print max_phase_deg
+foreach k 0 1 2 3 4 5 6 7
+  let phase_deg_$k = phi[$k]
+  print phase_deg_$k
+end
+print min_swing max_duty_error_pct supply_ma
+.endc
+
+.end

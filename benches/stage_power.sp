@@ -1,0 +1,90 @@
+octave_stage supply current between two loading stages
+
+.include ../circuits/octave_stage.sp
+
+.param vdd=1.2 fin=860e6
+.param tper={1/fin} tedge=60p
+.csparam fin={fin}
+.csparam vsupply={vdd}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+
+* SEED DRIVERS
+* The eight inputs carry the ideal lagging pattern, as in a late stage of the cascade.
+.subckt seed_chain in out vdd vss
+xmp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xmn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u
+.ends seed_chain
+
+vs0 p0 0 pulse(0 {vdd} {(1 + 0/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs1 p1 0 pulse(0 {vdd} {(1 + 1/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs2 p2 0 pulse(0 {vdd} {(1 + 2/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs3 p3 0 pulse(0 {vdd} {(1 + 3/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs4 p4 0 pulse(0 {vdd} {(1 + 4/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs5 p5 0 pulse(0 {vdd} {(1 + 5/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs6 p6 0 pulse(0 {vdd} {(1 + 6/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vs7 p7 0 pulse(0 {vdd} {(1 + 7/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+xd0 p0 a0 vaux 0 seed_chain
+xd1 p1 a1 vaux 0 seed_chain
+xd2 p2 a2 vaux 0 seed_chain
+xd3 p3 a3 vaux 0 seed_chain
+xd4 p4 a4 vaux 0 seed_chain
+xd5 p5 a5 vaux 0 seed_chain
+xd6 p6 a6 vaux 0 seed_chain
+xd7 p7 a7 vaux 0 seed_chain
+xwi0 a0 0 cparasitic c=8f
+xwi1 a1 0 cparasitic c=8f
+xwi2 a2 0 cparasitic c=8f
+xwi3 a3 0 cparasitic c=8f
+xwi4 a4 0 cparasitic c=8f
+xwi5 a5 0 cparasitic c=8f
+xwi6 a6 0 cparasitic c=8f
+xwi7 a7 0 cparasitic c=8f
+
+* STAGES
+xdrive a0 a1 a2 a3 a4 a5 a6 a7
++ b0 b1 b2 b3 b4 b5 b6 b7 vaux 0 octave_stage
+xdut b0 b1 b2 b3 b4 b5 b6 b7
++ c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 octave_stage
+xload c0 c1 c2 c3 c4 c5 c6 c7
++ d0 d1 d2 d3 d4 d5 d6 d7 vaux 0 octave_stage
+
+* CAPACITANCE PROBE
+* A static copy of the stage under test and its load, with inputs 0 to 3 low and 4 to 7 high.
+* The node capacitance is taken from the admittance at fin of node 0 (high) and node 4 (low), averaged.
+xprobe 0 0 0 0 vaux vaux vaux vaux
++ q0 q1 q2 q3 q4 q5 q6 q7 vaux 0 octave_stage
+xprobeload q0 q1 q2 q3 q4 q5 q6 q7
++ r0 r1 r2 r3 r4 r5 r6 r7 vaux 0 octave_stage
+iprobe0 0 q0 dc 0 ac 1
+iprobe4 0 q4 dc 0 ac 0
+
+.control
+let tstep = 1/(1000*fin)
+let tstop = 14/fin
+let tkeep = 9.5/fin
+let tstart = 10/fin
+save i(vdd)
+tran $&tstep $&tstop $&tkeep $&tstep
+meas tran istage avg i(vdd) from=$&tstart to=$&tstop
+
+save v(q0) v(q4)
+ac lin 1 $&fin $&fin
+let chigh = imag(1/v(q0))/(2*pi*fin)
+alter iprobe0 ac=0
+alter iprobe4 ac=1
+ac lin 1 $&fin $&fin
+let clow = imag(1/v(q4))/(2*pi*fin)
+
+let stage_ma = -1000*tran1.istage
+let node_ff = 1e15*(ac1.chigh + clow)/2
+let cvf_ma = 1000*8*(ac1.chigh + clow)/2*vsupply*fin
+let contention_ma = stage_ma - cvf_ma
+print stage_ma node_ff cvf_ma contention_ma
+.endc
+
+.end
