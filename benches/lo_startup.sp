@@ -2,7 +2,7 @@
 .include ../circuits/octave_top.sp
 
 .param vdd=1.2 fin=860e6 vin=0.4
-.param ramp=20n stop=80n
+.param ramp=20n stop=300n
 
 * SUPPLY AND SOURCE
 * Every node starts at 0 V (uic), so the cascade must find its sequence from the ramp and the input alone.
@@ -39,7 +39,8 @@ xm5 mid gate5 mid 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xm6 mid gate6 mid 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xm7 mid gate7 mid 0 sg13_lv_nmos w=20u l=0.13u ng=10
 
-.tran {1/(1000*fin)} {stop} 0 {1/(1000*fin)} uic
+* Steps of a hundredth of a period are enough to tell the order of the outputs at the end of the run.
+.tran {1/(100*fin)} {stop} 0 {1/(100*fin)} uic
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
 
 .control

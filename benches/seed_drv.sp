@@ -3,6 +3,7 @@ Seed and output driver edges, duty cycle and current
 .param fin=860e6 vdd=1.2
 .include ../circuits/octave_seed.sp
 .include ../circuits/octave_drv.sp
+.include ../circuits/octave_invl.sp
 
 * SUPPLIES
 vseed vdd_seed 0 {vdd}
@@ -16,15 +17,13 @@ vmid mid 0 {vdd/2}
 vpulse edge 0 pulse(0 {vdd} 0 60p 60p {0.5/fin-60p} {1/fin})
 xsn seed_in edge 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsp seed_in edge vdd_source vdd_source sg13_lv_pmos w=1u l=0.13u ng=1
-xdn drv_in edge 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1
-xdp drv_in edge vdd_source vdd_source sg13_lv_pmos w=1.8u l=0.13u ng=1
+xnodedrive edge drv_in vdd_source 0 octave_invl
 xdw drv_in 0 cparasitic c=8f
 
 * SEED AND ITS CASCADE INPUT
 xseed seed_in seed_out vdd_seed 0 octave_seed
 xsw seed_out 0 cparasitic c=8f
-xln node seed_out 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1
-xlp node seed_out vdd_source vdd_source sg13_lv_pmos w=1.8u l=0.13u ng=1
+xload seed_out node vdd_source 0 octave_invl
 xnode node 0 cparasitic c=45f
 
 * DRIVER AND MIXER SWITCH

@@ -14,7 +14,7 @@ xp1a mid1 in vdd vdd sg13_lv_pmos w=1.65u l=0.33u ng=2
 xp1b mid1 in vdd vdd sg13_lv_pmos w=1.65u l=0.33u ng=2
 
 * SECOND STAGE
-* Fanout near 2.4 keeps the first stage's edge fast, which lowers its share of the mismatch
+* A light load on the first stage keeps its edge fast and its share of the mismatch small
 xn2a mid2 mid1 vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
 xn2b mid2 mid1 vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
 xp2a mid2 mid1 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2

@@ -7,7 +7,7 @@ xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SECOND STAGE
-* Twice the first, for a fanout near 3 into octave_invl and its wire
+* Twice the first, for a fanout near 5 into octave_invl and its wire
 xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 

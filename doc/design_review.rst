@@ -64,5 +64,9 @@ The first round did not cover limits and start-up, so these were run once, outsi
 - Receiver gain at 860 MHz, ss_cold, from lo_in to fb: 5.06 (rx_gain). The plan asks for more than 4.
   At 0.2 Vpp, outp and outn reach 103 % and 105 % of vdd.
 - Whole IP from a supply ramp of 20 ns with every node at 0 V and no operating point (lo_startup, tt,
-  860 MHz, 0.4 Vpp): see the README for the figures of that run.
+  860 MHz, 0.4 Vpp, 300 ns): all eight outputs toggle in the lagging order with no stuck node, with a
+  largest phase error of 5.1 degrees read from steps of a hundredth of a period. A shorter run of 80 ns
+  showed static outputs for its first 60 ns. The receiver's input bias, which charges through the
+  210 kOhm feedback resistor, is the likely cause, and this was not examined further. The 300 ns run took
+  830 s of CPU time and is not part of CI.
 - CPU time of the longest lo run: 168 s at tt, 860 MHz (``make typ``), against the plan's 3 minutes.

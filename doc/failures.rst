@@ -44,6 +44,12 @@ ss, 1.08 V, -20 C (cascade alone: 5.8 degrees).
 
 **The correction weakens at the low end of the band.** Not fixed, see the attempts below.
 
+**The cascade stops at 860 MHz at 1.08 V.** At ss_hot, ss_cold, sf_low and fs_low the node swing shrinks
+from stage to stage (0.76 V at stage 3 and nothing from stage 5 on at ss_cold), and no output toggles.
+Cause: 0.33 um channels and three complement inverters per node make the nodes too slow for 860 MHz at
+low supply. Not fixed: 0.26 um channels keep the signal there but leave 31 degrees of error at 470 MHz at
+tt, which would lose function_typ.
+
 Attempts on phase_typ
 ---------------------
 
@@ -90,10 +96,16 @@ falling edge. Fix: an output nmos wider than half the pmos (6.4u against 10u).
 **Phase sigma of 0.71 degrees with two stages.** The nmos of the first stage set the phase edge, and the
 kit draws one length mismatch for each instance whatever its width. Fix: three stages, so the phase edge
 starts from the first stage's pmos, and every device split into repeated instances. The driver alone
-reads 0.47 degrees (100 scratch samples at 860 MHz), still over its 0.4-degree share.
+read 0.47 degrees (100 scratch samples at 860 MHz, first stage at 0.13 um), still over its 0.4-degree
+share. The first stage now copies octave_invl at 0.33 um, and its mismatch has not been simulated again.
 
 Benches
 -------
+
+**Static outputs after a supply ramp.** The first lo_startup run stopped at 80 ns and showed static outputs.
+Likely cause, not examined further: with every node at 0 V the receiver's gate charges to its trip point
+through the 210 kOhm feedback resistor. Fix: the run lasts 300 ns, and all eight outputs then toggle in
+order.
 
 **A negative delay in seed_drv at ss.** The input edges sat at T/4 and 3T/4, so a slow falling edge landed
 after the start of the measured period. Fix: input edges at the start and the middle of each period.

@@ -39,9 +39,15 @@ row names another run.
 | Receiver gain at 860 MHz, lo_in to fb, ss_cold | 5.06 | rx_gain, schematic |
 | One corrector stage at 860 MHz | 0.73 mA (0.44 mA of it 8 C vdd f, C = 53 fF) | stage_power, tt, schematic |
 
-At the corners the cascade stops passing the signal at ss_cold and 860 MHz, and at ff_cold and 470 MHz four
-outputs lie more than 22.5 degrees from their place (`signoff sim signoff/octave.toml lo` at those corners,
-0.4 Vpp). doc/failures.rst records why and what was tried.
+Over the corners (`signoff run signoff/octave.toml`, schematic, 0.2 and 1.0 Vpp) the cascade stops passing
+the signal at 860 MHz at every 1.08 V corner (ss_hot, ss_cold, sf_low, fs_low). At 470 MHz and 1.32 V
+(ff_cold, sf_high, fs_high) only 4 to 6 outputs lie within 22.5 degrees of their place. At every other point
+the phase error stays under 21.2 degrees (tt, 470 MHz, 0.2 Vpp), the duty cycle within 46.5 to 51.8 % and the
+power under 11.4 mW (ff_cold, 860 MHz). The mismatch row reads 3.24 degrees, the mean of 20 samples at tt and 860 MHz, most of it
+the systematic error. doc/failures.rst records why and what was tried.
+
+Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
+lagging order with all eight outputs in place after 300 ns (lo_startup, tt, 860 MHz, schematic).
 
 ## Ports
 
@@ -62,7 +68,7 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
     make check    # the measurement tests and every sign-off configuration, as CI does
 
 `make corners` prints max phase error, HR3, HR5, duty cycle and supply current at every corner, and
-`make mc` runs the mismatch samples at 860 MHz. layout, drc, lvs, pex, model, sweep and datasheet are not
+`make mc` runs the mismatch samples at 860 MHz. `make check` takes about 30 minutes on 8 cores. layout, drc, lvs, pex, model, sweep and datasheet are not
 built yet and say so.
 
 The project needs these tools on PATH: ngspice (45), `signoff`, the project's sign-off tool, and the IHP
