@@ -34,10 +34,14 @@ row names another run.
 
 | Block figure | Value | Run |
 |---|---|---|
-| Receiver loop phase margin | 77 to 82 deg over tt, ss_hot, ss_cold, ff_cold | rx_loop, schematic |
-| Receiver start-up after 90 % of supply | 0 to 26 ns | rx_startup, schematic |
+| Receiver loop phase margin | 77 to 82 deg over the eight corners | rx_loop in `signoff run`, schematic |
+| Receiver start-up after 90 % of supply | 0 to 26 ns over the eight corners | rx_startup in `signoff run`, schematic |
 | Receiver gain at 860 MHz, lo_in to fb, ss_cold | 5.06 | rx_gain, schematic |
 | One corrector stage at 860 MHz | 0.73 mA (0.44 mA of it 8 C vdd f, C = 53 fF) | stage_power, tt, schematic |
+
+The eight corners are the four of the locked limits (tt; ss_hot, ss at 1.08 V and 85 C; ss_cold, ss at
+1.08 V and -20 C; ff_cold, ff at 1.32 V and -20 C) and four skewed ones that signoff/octave.toml adds (sf_low
+and fs_low at 1.08 V and 85 C, sf_high and fs_high at 1.32 V and -20 C).
 
 Over the corners (`signoff run signoff/octave.toml`, schematic, 0.2 and 1.0 Vpp) the cascade stops passing
 the signal at 860 MHz at every 1.08 V corner (ss_hot, ss_cold, sf_low, fs_low). At 470 MHz and 1.32 V
