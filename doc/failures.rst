@@ -39,16 +39,16 @@ Four or five complement inverters at 0.39 um, or three at 0.42 um and above, hel
 860 MHz, and the nodes from stage 3 on toggled about once in four periods. Balanced 4:1 devices at 0.39 um
 with three complement inverters broke the complementary timing of the pairs from stage 5 on (duty 33 to
 66 %). Cause: the ring and the latch oscillate by themselves once they outweigh octave_invl.
-Fix: no more than three complement inverters, and 0.33 um channels, which stay locked at 860 MHz at
-ss, 1.08 V, -20 C (cascade alone: 5.8 degrees).
+Fix: no more than three complement inverters, and 0.33 um channels. These stayed locked at 860 MHz at ss,
+1.08 V, -20 C on the cascade alone (5.8 degrees), though not in the whole IP (below).
 
 **The correction weakens at the low end of the band.** Not fixed, see the attempts below.
 
 **The cascade stops at 860 MHz at 1.08 V.** At ss_hot, ss_cold, sf_low and fs_low the node swing shrinks
 from stage to stage (0.76 V at stage 3 and nothing from stage 5 on at ss_cold), and no output toggles.
 Cause: 0.33 um channels and three complement inverters per node make the nodes too slow for 860 MHz at
-low supply. Not fixed: 0.26 um channels keep the signal there but leave 31 degrees of error at 470 MHz at
-tt, which would lose function_typ.
+low supply. Not fixed: a faster stage (0.26 um, tried at tt only) leaves 31 degrees of error at
+470 MHz on the cascade alone, which would lose function_typ.
 
 Attempts on phase_typ
 ---------------------
