@@ -44,8 +44,9 @@ Fix: no more than three complement inverters, and 0.33 um channels. These stayed
 
 **The correction weakens at the low end of the band.** Not fixed, see the attempts below.
 
-**The cascade stops at 860 MHz at 1.08 V.** At ss_hot, ss_cold, sf_low and fs_low the node swing shrinks
-from stage to stage (0.76 V at stage 3 and nothing from stage 5 on at ss_cold), and no output toggles.
+**The cascade stops at 860 MHz at 1.08 V.** At ss_hot, ss_cold, sf_low and fs_low no output toggles. At
+ss_cold, the one corner probed inside, the node swing shrinks from stage to stage (0.76 V at stage 3 and
+nothing from stage 5 on).
 Cause: 0.33 um channels and three complement inverters per node make the nodes too slow for 860 MHz at
 low supply. Not fixed: a faster stage (0.26 um, tried at tt only) leaves 31 degrees of error at
 470 MHz on the cascade alone, which would lose function_typ.
