@@ -48,17 +48,18 @@ def report(title, couplings):
     print(f"{'mode':>12} {'growth 1/ns':>12} {'turns at MHz':>13}")
     rates = {}
     for name, k in MODES.items():
-        phi = k * np.pi / 4
-        print(f"{name:>12} {growth_rate(phi, couplings):12.2f} {natural_mhz(phi, couplings):13.0f}")
+        rate, natural = growth_rate(k * np.pi / 4, couplings), natural_mhz(k * np.pi / 4, couplings)
+        print(f"{name:>12} {rate:12.2f} {natural:13.0f}")
         # A pattern that turns against itself is the mirror image of another, which is the one that grows.
-        if natural_mhz(phi, couplings) >= -0.5:
-            rates[name] = growth_rate(phi, couplings)
+        if natural >= -0.5:
+            rates[name] = rate
     print(f"fastest-growing mode that turns with its pattern = {max(rates, key=rates.get)}")
     print()
+    odd = list(MODES)[:4]
     print("per-stage gain |V/Vin| of the driven odd modes")
-    print("f_MHz " + " ".join(f"{name:>9}" for name in list(MODES)[:4]))
+    print("f_MHz " + " ".join(f"{name:>9}" for name in odd))
     for frequency in np.arange(470e6, 860e6 + 1, 5e6):
-        gains = [stage_gain(frequency, MODES[name] * np.pi / 4, couplings) for name in list(MODES)[:4]]
+        gains = [stage_gain(frequency, MODES[name] * np.pi / 4, couplings) for name in odd]
         print(f"{frequency / 1e6:5.0f} " + " ".join(f"{gain:9.3f}" for gain in gains))
     print()
 
