@@ -2,6 +2,7 @@ octave_cascade sequence selection from three seeds
 
 .include ../circuits/octave_cascade.sp
 .include ../circuits/octave_invl.sp
+.include seed_drivers.sp
 
 .param vdd=1.2 fin=860e6 seedcase=0
 .param tper={1/fin} tedge=60p
@@ -28,13 +29,6 @@ vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * SEED DRIVERS
-.subckt seed_chain in out vdd vss
-xmp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u
-.ends seed_chain
-
 vs0 p0 0 pulse(0 {vdd} {ph0/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs1 p1 0 pulse(0 {vdd} {ph1/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs2 p2 0 pulse(0 {vdd} {ph2/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
@@ -43,22 +37,7 @@ vs4 p4 0 pulse(0 {vdd} {ph4/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs5 p5 0 pulse(0 {vdd} {ph5/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs6 p6 0 pulse(0 {vdd} {ph6/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs7 p7 0 pulse(0 {vdd} {ph7/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
-xd0 p0 c0 vaux 0 seed_chain
-xd1 p1 c1 vaux 0 seed_chain
-xd2 p2 c2 vaux 0 seed_chain
-xd3 p3 c3 vaux 0 seed_chain
-xd4 p4 c4 vaux 0 seed_chain
-xd5 p5 c5 vaux 0 seed_chain
-xd6 p6 c6 vaux 0 seed_chain
-xd7 p7 c7 vaux 0 seed_chain
-xwi0 c0 0 cparasitic c=8f
-xwi1 c1 0 cparasitic c=8f
-xwi2 c2 0 cparasitic c=8f
-xwi3 c3 0 cparasitic c=8f
-xwi4 c4 0 cparasitic c=8f
-xwi5 c5 0 cparasitic c=8f
-xwi6 c6 0 cparasitic c=8f
-xwi7 c7 0 cparasitic c=8f
+xseeds p0 p1 p2 p3 p4 p5 p6 p7 c0 c1 c2 c3 c4 c5 c6 c7 vaux 0 seed_drivers
 
 * CASCADE
 xdut c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 octave_cascade

@@ -1,6 +1,7 @@
 octave_stage supply current between two loading stages
 
 .include ../circuits/octave_stage.sp
+.include seed_drivers.sp
 
 .param vdd=1.2 fin=860e6
 .param tper={1/fin} tedge=60p
@@ -13,13 +14,6 @@ vaux vaux 0 {vdd}
 
 * SEED DRIVERS
 * The eight inputs carry the ideal lagging pattern, as in a late stage of the cascade.
-.subckt seed_chain in out vdd vss
-xmp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u
-.ends seed_chain
-
 vs0 p0 0 pulse(0 {vdd} {(1 + 0/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs1 p1 0 pulse(0 {vdd} {(1 + 1/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs2 p2 0 pulse(0 {vdd} {(1 + 2/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
@@ -28,22 +22,7 @@ vs4 p4 0 pulse(0 {vdd} {(1 + 4/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs5 p5 0 pulse(0 {vdd} {(1 + 5/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs6 p6 0 pulse(0 {vdd} {(1 + 6/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs7 p7 0 pulse(0 {vdd} {(1 + 7/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
-xd0 p0 a0 vaux 0 seed_chain
-xd1 p1 a1 vaux 0 seed_chain
-xd2 p2 a2 vaux 0 seed_chain
-xd3 p3 a3 vaux 0 seed_chain
-xd4 p4 a4 vaux 0 seed_chain
-xd5 p5 a5 vaux 0 seed_chain
-xd6 p6 a6 vaux 0 seed_chain
-xd7 p7 a7 vaux 0 seed_chain
-xwi0 a0 0 cparasitic c=8f
-xwi1 a1 0 cparasitic c=8f
-xwi2 a2 0 cparasitic c=8f
-xwi3 a3 0 cparasitic c=8f
-xwi4 a4 0 cparasitic c=8f
-xwi5 a5 0 cparasitic c=8f
-xwi6 a6 0 cparasitic c=8f
-xwi7 a7 0 cparasitic c=8f
+xseeds p0 p1 p2 p3 p4 p5 p6 p7 a0 a1 a2 a3 a4 a5 a6 a7 vaux 0 seed_drivers
 
 * STAGES
 xdrive a0 a1 a2 a3 a4 a5 a6 a7
