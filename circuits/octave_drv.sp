@@ -6,12 +6,14 @@
 * every device is split into repeated instances to average it.
 
 * FIRST STAGE
-* Width and length of octave_invl, so the last corrector node sees the load of one more stage.
+* The switch devices of octave_invl, so the last corrector node carries the same load as every other node.
 * as/ad/ps/pd are left off: the kit's sg13_lv subcircuits compute them from w and ng when as=0.
-xn1a mid1 in vss vss sg13_lv_nmos w=0.45u l=0.33u ng=1
-xn1b mid1 in vss vss sg13_lv_nmos w=0.45u l=0.33u ng=1
-xp1a mid1 in vdd vdd sg13_lv_pmos w=1.65u l=0.33u ng=2
-xp1b mid1 in vdd vdd sg13_lv_pmos w=1.65u l=0.33u ng=2
+xn1a mid1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn1b mid1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn1c mid1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1a mid1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1b mid1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1c mid1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * SECOND STAGE
 * A light load on the first stage keeps its edge fast and its share of the mismatch small

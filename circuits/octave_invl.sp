@@ -1,7 +1,8 @@
-.subckt octave_invl in out vdd vss
-* as, ad, ps and pd are left off: the kit's sg13_lv subcircuits compute the junction areas from w and ng when as=0
-* Long channels slow every node edge to a sizeable part of the period. The ring can only move an edge while it
-* is still in transition, so fast nodes leave most of the seed's error in place.
-xmp out in vdd vdd sg13_lv_pmos w=3.3u l=0.33u ng=3  ; 3.7:1 puts the trip point near 0.58 V at this length and evens rise and fall
-xmn out in vss vss sg13_lv_nmos w=0.9u l=0.33u ng=1  ; drives the next node three times as hard as its ring inverter
+.subckt octave_invl in out vbn vbp vdd vss
+* Six half-unit fingers, the same fingers as octave_invr and octave_invc, so the 6:5:1 current ratio holds at
+* every corner. The bias rails' diodes are two of these fingers.
+xmpl high vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=6
+xmp out in high vdd sg13_lv_pmos w=3u l=0.13u ng=6
+xmn out in low vss sg13_lv_nmos w=1.5u l=0.13u ng=6
+xmnl low vbn vss vss sg13_lv_nmos w=3u l=0.5u ng=6
 .ends octave_invl

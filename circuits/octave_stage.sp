@@ -1,59 +1,43 @@
 .include octave_invl.sp
-.include octave_invs.sp
+.include octave_invr.sp
+.include octave_invc.sp
 
-.subckt octave_stage in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 vdd vss
+.subckt octave_stage in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 vbn vbp vdd vss
 
 * DRIVE
-xl0 in0 out0 vdd vss octave_invl
-xl1 in1 out1 vdd vss octave_invl
-xl2 in2 out2 vdd vss octave_invl
-xl3 in3 out3 vdd vss octave_invl
-xl4 in4 out4 vdd vss octave_invl
-xl5 in5 out5 vdd vss octave_invl
-xl6 in6 out6 vdd vss octave_invl
-xl7 in7 out7 vdd vss octave_invl
+xl0 in0 out0 vbn vbp vdd vss octave_invl
+xl1 in1 out1 vbn vbp vdd vss octave_invl
+xl2 in2 out2 vbn vbp vdd vss octave_invl
+xl3 in3 out3 vbn vbp vdd vss octave_invl
+xl4 in4 out4 vbn vbp vdd vss octave_invl
+xl5 in5 out5 vbn vbp vdd vss octave_invl
+xl6 in6 out6 vbn vbp vdd vss octave_invl
+xl7 in7 out7 vbn vbp vdd vss octave_invl
 
 * RING
-* The inverter into node i is fed from node i+3, the complement of the leading neighbour i-1, so each node
-* is pulled toward a copy of its leading neighbour delayed by one inverter. Fed from node i+1 instead, the
-* same pull favours 135-degree steps, and the cascade locks into that sequence.
-xr0 out3 out0 vdd vss octave_invs
-xr1 out4 out1 vdd vss octave_invs
-xr2 out5 out2 vdd vss octave_invs
-xr3 out6 out3 vdd vss octave_invs
-xr4 out7 out4 vdd vss octave_invs
-xr5 out0 out5 vdd vss octave_invs
-xr6 out1 out6 vdd vss octave_invs
-xr7 out2 out7 vdd vss octave_invs
+* Node i is pulled toward a copy of its leading neighbour i-1, delayed by one ring delay, through an inverter
+* from node i+3, which is that neighbour's complement. Ring and complement together carry octave_invl's
+* current. The limits are soft, so a node held at a rail by octave_invl still leaves it on its own input, and
+* the ring then sets the slope of its ramp.
+xr0 out3 out0 vbn vbp vdd vss octave_invr
+xr1 out4 out1 vbn vbp vdd vss octave_invr
+xr2 out5 out2 vbn vbp vdd vss octave_invr
+xr3 out6 out3 vbn vbp vdd vss octave_invr
+xr4 out7 out4 vbn vbp vdd vss octave_invr
+xr5 out0 out5 vbn vbp vdd vss octave_invr
+xr6 out1 out6 vbn vbp vdd vss octave_invr
+xr7 out2 out7 vbn vbp vdd vss octave_invr
 
 * COMPLEMENT
-* Three octave_invs from node i+4 hold each pair complementary and cancel most of the drive of octave_invl
-* early in a transition, which gives the ring inverter more say over the edge. A fourth holds the pair as a
-* latch at 860 MHz, and with longer channels the pairs lose their complementary timing at 860 MHz.
-xc0a out4 out0 vdd vss octave_invs
-xc0b out4 out0 vdd vss octave_invs
-xc0c out4 out0 vdd vss octave_invs
-xc1a out5 out1 vdd vss octave_invs
-xc1b out5 out1 vdd vss octave_invs
-xc1c out5 out1 vdd vss octave_invs
-xc2a out6 out2 vdd vss octave_invs
-xc2b out6 out2 vdd vss octave_invs
-xc2c out6 out2 vdd vss octave_invs
-xc3a out7 out3 vdd vss octave_invs
-xc3b out7 out3 vdd vss octave_invs
-xc3c out7 out3 vdd vss octave_invs
-xc4a out0 out4 vdd vss octave_invs
-xc4b out0 out4 vdd vss octave_invs
-xc4c out0 out4 vdd vss octave_invs
-xc5a out1 out5 vdd vss octave_invs
-xc5b out1 out5 vdd vss octave_invs
-xc5c out1 out5 vdd vss octave_invs
-xc6a out2 out6 vdd vss octave_invs
-xc6b out2 out6 vdd vss octave_invs
-xc6c out2 out6 vdd vss octave_invs
-xc7a out3 out7 vdd vss octave_invs
-xc7b out3 out7 vdd vss octave_invs
-xc7c out3 out7 vdd vss octave_invs
+* From node i+4, keeping each pair complementary
+xc0 out4 out0 vbn vbp vdd vss octave_invc
+xc1 out5 out1 vbn vbp vdd vss octave_invc
+xc2 out6 out2 vbn vbp vdd vss octave_invc
+xc3 out7 out3 vbn vbp vdd vss octave_invc
+xc4 out0 out4 vbn vbp vdd vss octave_invc
+xc5 out1 out5 vbn vbp vdd vss octave_invc
+xc6 out2 out6 vbn vbp vdd vss octave_invc
+xc7 out3 out7 vbn vbp vdd vss octave_invc
 
 * WIRES
 * Each node is one 42 um Metal2 track between grounded shields 0.42 um away (about 0.25 fF/um from the

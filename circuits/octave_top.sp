@@ -3,6 +3,7 @@
 .include octave_seed.sp
 .include octave_cascade.sp
 .include octave_drv.sp
+.include octave_bias.sp
 
 .subckt octave_top lo_in lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss
 
@@ -30,17 +31,23 @@ xwire_seed5 seed5 vss cparasitic c=8f
 xwire_seed6 seed6 vss cparasitic c=8f
 xwire_seed7 seed7 vss cparasitic c=8f
 
+* TRACKING BIAS
+* The receiver's outputs clock the bias, so the correctors' current follows the input's frequency.
+xbias outp outn vbn vbp vdd vss octave_bias
+xwire_vbn vbn vss cparasitic c=40f     ; rails along seven stages, about 300 um each
+xwire_vbp vbp vss cparasitic c=40f
+
 * CORRECTORS
 * Seven inverting stages turn the pattern by 180 degrees, which keeps node k at k x 45 degrees behind node 0.
-xcascade seed0 seed1 seed2 seed3 seed4 seed5 seed6 seed7 node0 node1 node2 node3 node4 node5 node6 node7 vdd vss octave_cascade
-xwire_node0 node0 vss cparasitic c=8f   ; 50 um, equal for all eight
-xwire_node1 node1 vss cparasitic c=8f
-xwire_node2 node2 vss cparasitic c=8f
-xwire_node3 node3 vss cparasitic c=8f
-xwire_node4 node4 vss cparasitic c=8f
-xwire_node5 node5 vss cparasitic c=8f
-xwire_node6 node6 vss cparasitic c=8f
-xwire_node7 node7 vss cparasitic c=8f
+xcascade seed0 seed1 seed2 seed3 seed4 seed5 seed6 seed7 node0 node1 node2 node3 node4 node5 node6 node7 vbn vbp vdd vss octave_cascade
+xwire_node0 node0 vss cparasitic c=4f   ; 25 um, the drivers abut the cascade
+xwire_node1 node1 vss cparasitic c=4f
+xwire_node2 node2 vss cparasitic c=4f
+xwire_node3 node3 vss cparasitic c=4f
+xwire_node4 node4 vss cparasitic c=4f
+xwire_node5 node5 vss cparasitic c=4f
+xwire_node6 node6 vss cparasitic c=4f
+xwire_node7 node7 vss cparasitic c=4f
 
 * DRIVERS
 xdrv0 node0 lo0 vdd vss octave_drv
