@@ -1,11 +1,16 @@
 octave_cascade sequence selection from three seeds
 
 .include ../circuits/octave_cascade.sp
-.include ../circuits/octave_invl.sp
+.include ../circuits/octave_drv.sp
+.include ../circuits/octave_bias.sp
 .include seed_drivers.sp
 
 .param vdd=1.2 fin=860e6 seedcase=0
-.param tper={1/fin} tedge=60p
+.param tper={1/fin} tedge=60p cascade=6 measured=4
+* The bias bench reads at most 36 ns to settle at 860 MHz and 49 ns at 470 MHz over the corners.
+.param settle={37n + 13n*(860e6 - fin)/390e6}
+.param tstop={settle + (cascade+measured)*tper}
+.csparam measure_from={tstop - measured*tper}
 .csparam fin={fin}
 .csparam vhalf={vdd/2}
 
@@ -39,29 +44,37 @@ vs6 p6 0 pulse(0 {vdd} {ph6/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs7 p7 0 pulse(0 {vdd} {ph7/360*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 xseeds p0 p1 p2 p3 p4 p5 p6 p7 c0 c1 c2 c3 c4 c5 c6 c7 vaux 0 seed_drivers
 
+* BIAS
+* Clocked by the plan's true and complement, as the receiver clocks it in the IP
+vck pck 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vckb pckb 0 pulse(0 {vdd} {1.5*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+xck pck ck vaux 0 seed_chain
+xckb pckb ckb vaux 0 seed_chain
+xbias ck ckb vbn vbp vdd 0 octave_bias
+
 * CASCADE
-xdut c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 octave_cascade
+xdut c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vbn vbp vdd 0 octave_cascade
 
-* DRIVER INPUT LOADS
-xld0 lo0 q0 vaux 0 octave_invl
-xld1 lo1 q1 vaux 0 octave_invl
-xld2 lo2 q2 vaux 0 octave_invl
-xld3 lo3 q3 vaux 0 octave_invl
-xld4 lo4 q4 vaux 0 octave_invl
-xld5 lo5 q5 vaux 0 octave_invl
-xld6 lo6 q6 vaux 0 octave_invl
-xld7 lo7 q7 vaux 0 octave_invl
-xwo0 lo0 0 cparasitic c=8f
-xwo1 lo1 0 cparasitic c=8f
-xwo2 lo2 0 cparasitic c=8f
-xwo3 lo3 0 cparasitic c=8f
-xwo4 lo4 0 cparasitic c=8f
-xwo5 lo5 0 cparasitic c=8f
-xwo6 lo6 0 cparasitic c=8f
-xwo7 lo7 0 cparasitic c=8f
+* OUTPUT DRIVERS
+xld0 lo0 q0 vaux 0 octave_drv
+xld1 lo1 q1 vaux 0 octave_drv
+xld2 lo2 q2 vaux 0 octave_drv
+xld3 lo3 q3 vaux 0 octave_drv
+xld4 lo4 q4 vaux 0 octave_drv
+xld5 lo5 q5 vaux 0 octave_drv
+xld6 lo6 q6 vaux 0 octave_drv
+xld7 lo7 q7 vaux 0 octave_drv
+xwo0 lo0 0 cparasitic c=4f
+xwo1 lo1 0 cparasitic c=4f
+xwo2 lo2 0 cparasitic c=4f
+xwo3 lo3 0 cparasitic c=4f
+xwo4 lo4 0 cparasitic c=4f
+xwo5 lo5 0 cparasitic c=4f
+xwo6 lo6 0 cparasitic c=4f
+xwo7 lo7 0 cparasitic c=4f
 
-* Only the last 4.5 periods are kept, since the first ten settle the cascade.
-.tran {tper/1000} {14*tper} {9.5*tper} {tper/1000}
+* The bias starts from zero, so only the last 4.5 periods are kept.
+.tran {tper/300} {tstop} {tstop-(measured+0.5)*tper} {tper/300}
 
 .control
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
@@ -74,7 +87,7 @@ wrdata lo.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
 * Each output's phase is the mean of its four rising edges, and its duty cycle that of the first three. Stale values are cleared first, so that an
 * output with a missing edge stops the run instead of reusing the previous result.
 let tper = 1/fin
-let tstart = 10*tper
+let tstart = measure_from
 let x = vector(8)
 let duty = vector(8)
 let swing = vector(8)

@@ -3,7 +3,10 @@
 .include mixer_load.sp
 
 .param vdd=1.2 fin=860e6 vin=0.4
-.param settle=10 measured=4
+.param cascade=6 measured=4
+* The bias bench reads at most 36 ns to settle at 860 MHz and 49 ns at 470 MHz over the corners.
+.param settle={37n + 13n*(860e6 - fin)/390e6}
+.param tstop={settle + (cascade+measured)/fin}
 
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}
@@ -23,16 +26,17 @@ xload5 lo5 mid 0 mixer_load
 xload6 lo6 mid 0 mixer_load
 xload7 lo7 mid 0 mixer_load
 
-* Steps stay under a thousandth of a period (0.36 degrees), because edges are interpolated linearly between time points.
-.tran {1/(1000*fin)} {(settle+measured)/fin} 0 {1/(1000*fin)}
-.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
+* The bias starts from zero with the input, so the run waits for it and a few periods for the cascade.
+* Steps of a 300th of a period read every phase within 0.01 degrees of a run at a 1000th.
+.tran {1/(300*fin)} {tstop} {tstop-(measured+0.5)/fin} {1/(300*fin)}
+.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.node0) v(xdut.node1) v(xdut.node2) v(xdut.node3) v(xdut.node4) v(xdut.node5) v(xdut.node6) v(xdut.node7)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata lo.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
+wrdata lo.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.node0) v(xdut.node1) v(xdut.node2) v(xdut.node3) v(xdut.node4) v(xdut.node5) v(xdut.node6) v(xdut.node7)
 .endc
 
 .end

@@ -11,19 +11,27 @@ vdrv vdd_drv 0 {vdd}
 vsource vdd_source 0 {vdd}
 vmid mid 0 {vdd/2}
 
+* LIMIT BIAS
+* octave_invl drives the driver's input as the last corrector node does, from a bench current at its tt value
+.param iunit={32u*(fin/860e6)*(vdd/1.2)}
+ibiasn vdd_source vbn {10*iunit}
+xdiodn vbn vbn 0 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=10
+ibiasp vbp 0 {10*iunit}
+xdiodp vbp vbp vdd_source vdd_source sg13_lv_pmos w=2u l=0.5u ng=2 m=10
+
 * INPUT EDGES
 * Input edges fall at the start and the middle of each period, so every output edge lands
 * in the period of its input edge while the delay stays under half a period.
 vpulse edge 0 pulse(0 {vdd} 0 60p 60p {0.5/fin-60p} {1/fin})
 xsn seed_in edge 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsp seed_in edge vdd_source vdd_source sg13_lv_pmos w=1u l=0.13u ng=1
-xnodedrive edge drv_in vdd_source 0 octave_invl
+xnodedrive edge drv_in vbn vbp vdd_source 0 octave_invl
 xdw drv_in 0 cparasitic c=8f
 
 * SEED AND ITS CASCADE INPUT
 xseed seed_in seed_out vdd_seed 0 octave_seed
 xsw seed_out 0 cparasitic c=8f
-xload seed_out node vdd_source 0 octave_invl
+xload seed_out node vbn vbp vdd_source 0 octave_invl
 xnode node 0 cparasitic c=45f
 
 * DRIVER AND MIXER SWITCH

@@ -2,6 +2,7 @@ octave_stage supply current between two loading stages
 
 .include ../circuits/octave_stage.sp
 .include seed_drivers.sp
+.include ../circuits/octave_bias.sp
 
 .param vdd=1.2 fin=860e6
 .param tper={1/fin} tedge=60p
@@ -24,29 +25,37 @@ vs6 p6 0 pulse(0 {vdd} {(1 + 6/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 vs7 p7 0 pulse(0 {vdd} {(1 + 7/8)*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 xseeds p0 p1 p2 p3 p4 p5 p6 p7 a0 a1 a2 a3 a4 a5 a6 a7 vaux 0 seed_drivers
 
+* BIAS
+vck pck 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
+vckb pckb 0 pulse(0 {vdd} {1.5*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+xck pck ck vaux 0 seed_chain
+xckb pckb ckb vaux 0 seed_chain
+xbias ck ckb vbn vbp vaux 0 octave_bias
+
 * STAGES
 xdrive a0 a1 a2 a3 a4 a5 a6 a7
-+ b0 b1 b2 b3 b4 b5 b6 b7 vaux 0 octave_stage
++ b0 b1 b2 b3 b4 b5 b6 b7 vbn vbp vaux 0 octave_stage
 xdut b0 b1 b2 b3 b4 b5 b6 b7
-+ c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 octave_stage
++ c0 c1 c2 c3 c4 c5 c6 c7 vbn vbp vdd 0 octave_stage
 xload c0 c1 c2 c3 c4 c5 c6 c7
-+ d0 d1 d2 d3 d4 d5 d6 d7 vaux 0 octave_stage
++ d0 d1 d2 d3 d4 d5 d6 d7 vbn vbp vaux 0 octave_stage
 
 * CAPACITANCE PROBE
 * A static copy of the stage under test and its load, with inputs 0 to 3 low and 4 to 7 high.
 * The node capacitance is taken from the admittance at fin of node 0 (high) and node 4 (low), averaged.
 xprobe 0 0 0 0 vaux vaux vaux vaux
-+ q0 q1 q2 q3 q4 q5 q6 q7 vaux 0 octave_stage
++ q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vaux 0 octave_stage
 xprobeload q0 q1 q2 q3 q4 q5 q6 q7
-+ r0 r1 r2 r3 r4 r5 r6 r7 vaux 0 octave_stage
++ r0 r1 r2 r3 r4 r5 r6 r7 vbn vbp vaux 0 octave_stage
 iprobe0 0 q0 dc 0 ac 1
 iprobe4 0 q4 dc 0 ac 0
 
 .control
-let tstep = 1/(1000*fin)
-let tstop = 14/fin
-let tkeep = 9.5/fin
-let tstart = 10/fin
+* The bias starts from zero and settles in 37 ns at 860 MHz, so four periods are measured after six more.
+let tstep = 1/(300*fin)
+let tstop = 37e-9 + 10/fin
+let tkeep = tstop - 4.5/fin
+let tstart = tstop - 4/fin
 save i(vdd)
 tran $&tstep $&tstop $&tkeep $&tstep
 meas tran istage avg i(vdd) from=$&tstart to=$&tstop

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 OUTPUTS = [f"lo{k}" for k in range(8)]
+NODES = [f"xdut.node{k}" for k in range(8)]  # the last corrector stage, where a bench saves it
 SUPPLY = "i(vdd)"
 MEASURED_PERIODS = 4
 C4_EIGHT = 0.9650  # c4(8), the bias of a sample standard deviation of eight values
@@ -22,7 +23,7 @@ class MeasureError(Exception):
 
 # READING
 
-def read_columns(path):
+def read_columns(path, required=(*OUTPUTS, SUPPLY)):
     """{name: array} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         lines = Path(path).read_text().split("\n")
@@ -45,7 +46,7 @@ def read_columns(path):
         table.append(values)
     data = np.array(table)
     columns = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in ["time", *OUTPUTS, SUPPLY] if name not in columns]
+    missing = [name for name in ["time", *required] if name not in columns]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
     if np.any(np.diff(columns["time"]) <= 0):
@@ -95,6 +96,11 @@ def high_intervals(time, voltage, level, start, stop):
 
 # FIGURES
 
+def mean_phase(rises, frequency, place):
+    """Mean of rising edges, in periods, as an offset from place (also in periods) on the unit circle."""
+    return np.angle(np.mean(np.exp(2j * np.pi * (np.asarray(rises) * frequency - place)))) / (2 * np.pi)
+
+
 def unwrap_phases(x):
     """x (in periods) moved by whole periods to the branch nearest their circular mean."""
     centre = np.angle(np.sum(np.exp(2j * np.pi * x))) / (2 * np.pi)
@@ -131,8 +137,7 @@ def measure(columns, frequency, vdd):
         edges.append(np.array(rises))
         inside = voltage[(time >= start) & (time <= stop)]
         spans.append(inside.min() < 0.1 * vdd and inside.max() > 0.9 * vdd)
-    per_output = np.array([np.angle(np.mean(np.exp(2j * np.pi * (rises * frequency - k / 8)))) / (2 * np.pi)
-                           for k, rises in enumerate(edges)])
+    per_output = np.array([mean_phase(rises, frequency, k / 8) for k, rises in enumerate(edges)])
     x = unwrap_phases(per_output)
     reference = x.mean()
     phi = (x - reference) * 360
@@ -159,7 +164,7 @@ def measure(columns, frequency, vdd):
     current = np.interp(grid, time, columns[SUPPLY])
     supply_a = -np.trapezoid(current, grid) / (stop - start)
 
-    return {
+    figures = {
         "phi_deg": list(phi),
         "phase_error_deg": float(np.max(np.abs(phi))),
         "phase_rms_deg": float(math.sqrt(np.sum(phi ** 2) / 8) / C4_EIGHT),
@@ -171,6 +176,15 @@ def measure(columns, frequency, vdd):
         "outputs_ok": outputs_ok,
     }
 
+    # swing of the last corrector stage
+    saved = [name for name in NODES if name in columns]
+    if saved and len(saved) < len(NODES):
+        raise MeasureError(f"the run saves {len(saved)} of the eight last-stage nodes")
+    if saved:
+        swings = [np.ptp(columns[name][window]) / vdd for name in NODES]
+        figures["node_swing_pct"] = 100 * min(swings)
+    return figures
+
 
 def report(figures):
     lines = [f"phi{k}_deg = {value:.4f}" for k, value in enumerate(figures["phi_deg"])]
@@ -178,12 +192,14 @@ def report(figures):
         lines.append(f"{name} = {figures[name]:.4f}")
     lines += [f"duty_pct = {value:.4f}" for value in figures["duty_pct"]]
     lines += [f"supply_ma = {figures['supply_ma']:.5f}", f"power_mw = {figures['power_mw']:.5f}", f"outputs_ok = {figures['outputs_ok']}"]
+    if "node_swing_pct" in figures:
+        lines.append(f"node_swing_pct = {figures['node_swing_pct']:.4f}")
     return "\n".join(lines)
 
 
 # COMMAND
 
-def _number(text, what):
+def positive_number(text, what):
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -203,8 +219,8 @@ def main(argv=None):
         if args.data is None and "SIGNOFF_DIR" not in os.environ:
             raise MeasureError("give a data file, or run as a bench's post script with SIGNOFF_DIR set")
         data = args.data or Path(os.environ["SIGNOFF_DIR"], "lo.txt")
-        frequency = _number(args.fin or os.environ.get("SIGNOFF_FIN"), "fin")
-        vdd = _number(args.vdd or os.environ.get("SIGNOFF_VDD"), "vdd")
+        frequency = positive_number(args.fin or os.environ.get("SIGNOFF_FIN"), "fin")
+        vdd = positive_number(args.vdd or os.environ.get("SIGNOFF_VDD"), "vdd")
         print(report(measure(read_columns(data), frequency, vdd)))
     except MeasureError as error:
         print(f"Error: octave.measure: {error}", file=sys.stderr)

@@ -151,3 +151,38 @@ def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert names.count("duty_pct") == 8
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
     assert math.isclose(values["phase_error_deg"], 1.75, abs_tol=1e-3)
+
+
+# LAST-STAGE SWING
+
+def with_nodes(case, tmp_path, scale, drop=None):
+    """The case's wrdata text with eight last-stage nodes, node k a copy of lo k scaled by scale[k]."""
+    lines = render(case).strip().split("\n")
+    rows = [line.split() for line in lines[1:]]
+    names = [f"v(xdut.node{k})" for k in range(8) if k != drop]
+    header = lines[0] + " " + " ".join(names)
+    body = []
+    for row in rows:
+        outputs = [float(value) for value in row[1:9]]
+        extra = [f"{outputs[k] * scale[k]: .16e}" for k in range(8) if k != drop]
+        body.append(" ".join(row + extra))
+    path = tmp_path / "lo.txt"
+    path.write_text("\n".join([header, *body]) + "\n")
+    return measure.measure(measure.read_columns(path), case["fin"], case["vdd"])
+
+
+@pytest.mark.parametrize("low", [2, 6])
+def test_node_swing_is_the_smallest(low, tmp_path):
+    scale = [1.0] * 8
+    scale[low] = 0.85
+    figures = with_nodes(load("ideal"), tmp_path, scale)
+    assert figures["node_swing_pct"] == pytest.approx(85.0, abs=1e-6)
+
+
+def test_node_swing_absent_without_nodes(tmp_path):
+    assert "node_swing_pct" not in run(load("ideal"), tmp_path)
+
+
+def test_a_missing_node_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="7 of the eight"):
+        with_nodes(load("ideal"), tmp_path, [1.0] * 8, drop=3)

@@ -1,0 +1,77 @@
+* Three corrector stages in a row, fed with a known error pattern
+.include ../circuits/octave_stage.sp
+.include seed_drivers.sp
+.include ../circuits/octave_bias.sp
+
+.param vdd=1.2 fin=860e6 pattern=0
+.param tper={1/fin} tedge=60p cascade=6 measured=4
+* The bias bench reads at most 36 ns to settle at 860 MHz and 49 ns at 470 MHz over the corners.
+.param settle={37n + 13n*(860e6 - fin)/390e6}
+.param tstop={settle + (cascade+measured)*tper} stop={floor(0.5*tstop/tper)}
+
+* INPUT PATTERNS
+* Degrees of lag at the first stage's inputs. 0 is the plain seed (true on 7, 0, 1, 2, complement on 3 to 6).
+* 1 adds 15 degrees alternating between neighbours, the mark of the 135-degree sequence, and 15 degrees of the
+* leading sequence. 2 and 3 are the lagging pattern with node 3 early or late by 30 degrees. 4 is the plain
+* seed with the sources held static half way through the run.
+.param seed={pattern==0 || pattern==4}
+.param alt={pattern==1 ? 15 : 0} lead={pattern==1 ? 15 : 0}
+.param single={pattern==2 ? -30 : pattern==3 ? 30 : 0}
+.param ph0={seed ? 0 : 0 + alt}
+.param ph1={seed ? 0 : 45 - alt + lead}
+.param ph2={seed ? 0 : 90 + alt}
+.param ph3={seed ? 180 : 135 - alt - lead + single}
+.param ph4={seed ? 180 : 180 + alt}
+.param ph5={seed ? 180 : 225 - alt + lead}
+.param ph6={seed ? 180 : 270 + alt}
+.param ph7={seed ? 0 : 315 - alt - lead}
+.param cycles={pattern==4 ? stop : 1000}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+
+* SOURCES
+vs0 p0 0 pulse(0 {vdd} {(1 + ph0/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs1 p1 0 pulse(0 {vdd} {(1 + ph1/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs2 p2 0 pulse(0 {vdd} {(1 + ph2/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs3 p3 0 pulse(0 {vdd} {(1 + ph3/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs4 p4 0 pulse(0 {vdd} {(1 + ph4/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs5 p5 0 pulse(0 {vdd} {(1 + ph5/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs6 p6 0 pulse(0 {vdd} {(1 + ph6/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs7 p7 0 pulse(0 {vdd} {(1 + ph7/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+xseeds p0 p1 p2 p3 p4 p5 p6 p7 a0 a1 a2 a3 a4 a5 a6 a7 vaux 0 seed_drivers
+
+* BIAS
+* Clocked by the plain true and complement, as the receiver clocks it, and stopped with the inputs
+vck pck 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vckb pckb 0 pulse(0 {vdd} {1.5*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+xck pck ck vaux 0 seed_chain
+xckb pckb ckb vaux 0 seed_chain
+xbias ck ckb vbn vbp vaux 0 octave_bias
+
+* STAGES
+* The fourth stage loads the third as the cascade does.
+xs1 a0 a1 a2 a3 a4 a5 a6 a7 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 vbn vbp vdd 0 octave_stage
+xs2 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 vbn vbp vdd 0 octave_stage
+xs3 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 vbn vbp vdd 0 octave_stage
+xs4 s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s4_0 s4_1 s4_2 s4_3 s4_4 s4_5 s4_6 s4_7 vbn vbp vaux 0 octave_stage
+
+* Every node starts from the level that the static first input gives it, so the operating point does not have
+* to resolve the ring's latch.
+.nodeset v(s1_0)={vdd} v(s1_1)={vdd} v(s1_2)={vdd} v(s1_3)={vdd} v(s1_4)={vdd} v(s1_5)={vdd} v(s1_6)={vdd} v(s1_7)={vdd}
+.nodeset v(s2_0)=0 v(s2_1)=0 v(s2_2)=0 v(s2_3)=0 v(s2_4)=0 v(s2_5)=0 v(s2_6)=0 v(s2_7)=0
+.nodeset v(s3_0)={vdd} v(s3_1)={vdd} v(s3_2)={vdd} v(s3_3)={vdd} v(s3_4)={vdd} v(s3_5)={vdd} v(s3_6)={vdd} v(s3_7)={vdd}
+.nodeset v(s4_0)=0 v(s4_1)=0 v(s4_2)=0 v(s4_3)=0 v(s4_4)=0 v(s4_5)=0 v(s4_6)=0 v(s4_7)=0
+
+.tran {tper/300} {tstop} {tstop-(measured+0.5)*tper} {tper/300}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+run
+wrdata transfer.txt v(s1_0) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s1_6) v(s1_7) v(s2_0) v(s2_1) v(s2_2) v(s2_3) v(s2_4) v(s2_5) v(s2_6) v(s2_7) v(s3_0) v(s3_1) v(s3_2) v(s3_3) v(s3_4) v(s3_5) v(s3_6) v(s3_7)
+.endc
+
+.end

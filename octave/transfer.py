@@ -1,0 +1,110 @@
+"""Decay of a phase-error pattern across the middle of three corrector stages, from one transient run."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from octave.measure import (MEASURED_PERIODS, MeasureError, crossings, mean_phase, positive_number, read_columns,
+                            unwrap_phases)
+
+STAGES = (1, 2, 3)
+STOPPED_PATTERN = 4
+SMALLEST_INPUT_DEG = 0.05  # below this the ratio of errors says nothing
+
+
+def node_names(stage):
+    return [f"s{stage}_{k}" for k in range(8)]
+
+
+def stage_phases(columns, stage, frequency, level, start, stop):
+    """phi_k of one stage's eight nodes in degrees, about their circular mean."""
+    time = columns["time"]
+    x = []
+    for k, name in enumerate(node_names(stage)):
+        rises = [t for t in crossings(time, columns[name], level, True) if start <= t < stop]
+        if not rises:
+            raise MeasureError(f"{name} has no rising edge in the last {MEASURED_PERIODS} periods")
+        x.append(mean_phase(rises, frequency, k / 8))
+    x = unwrap_phases(np.array(x))
+    return (x - x.mean()) * 360
+
+
+def smallest_swing(columns, stage, vdd, start, stop):
+    window = (columns["time"] >= start) & (columns["time"] <= stop)
+    return min((columns[name][window].max() - columns[name][window].min()) / vdd for name in node_names(stage))
+
+
+def edge_count(columns, level, start, stop):
+    time = columns["time"]
+    total = 0
+    for stage in STAGES:
+        for name in node_names(stage):
+            for rising in (True, False):
+                total += int(np.sum((crossings(time, columns[name], level, rising) >= start)))
+    return total
+
+
+def transfer(columns, frequency, vdd, stopped=False):
+    time = columns["time"]
+    stop = time[-1]
+    start = stop - MEASURED_PERIODS / frequency
+    if start < time[0]:
+        raise MeasureError(f"the run holds {(stop - time[0]) * frequency:.2f} periods, fewer than {MEASURED_PERIODS}")
+    level = vdd / 2
+    if stopped:
+        return {"stopped_edges": edge_count(columns, level, start, stop)}
+
+    into = stage_phases(columns, 1, frequency, level, start, stop)
+    out = stage_phases(columns, 2, frequency, level, start, stop)
+    error_in, error_out = float(np.max(np.abs(into))), float(np.max(np.abs(out)))
+    if error_in < SMALLEST_INPUT_DEG:
+        raise MeasureError(f"the error into the middle stage is {error_in:.3f} degrees, too small for a decay")
+    return {
+        "error_in_deg": error_in,
+        "error_out_deg": error_out,
+        "decay": error_out / error_in,
+        "swing_pct": 100 * smallest_swing(columns, 3, vdd, start, stop),
+    }
+
+
+def report(figures):
+    return "\n".join(f"{name} = {value:.5g}" for name, value in figures.items())
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m octave.transfer", description=__doc__)
+    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/transfer.txt)")
+    parser.add_argument("--fin", help="input frequency in Hz (default: $SIGNOFF_FIN)")
+    parser.add_argument("--vdd", help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--pattern", help=f"input pattern, {STOPPED_PATTERN} for the stopped input (default: $SIGNOFF_PATTERN)")
+    args = parser.parse_args(argv)
+    try:
+        if args.data is None and "SIGNOFF_DIR" not in os.environ:
+            raise MeasureError("give a data file, or run as a bench's post script with SIGNOFF_DIR set")
+        data = args.data or Path(os.environ["SIGNOFF_DIR"], "transfer.txt")
+        frequency = positive_number(args.fin or os.environ.get("SIGNOFF_FIN"), "fin")
+        vdd = positive_number(args.vdd or os.environ.get("SIGNOFF_VDD"), "vdd")
+        pattern = _pattern(args.pattern or os.environ.get("SIGNOFF_PATTERN", "0"))
+        names = [name for stage in STAGES for name in node_names(stage)]
+        columns = read_columns(data, required=names)
+        print(report(transfer(columns, frequency, vdd, stopped=pattern == STOPPED_PATTERN)))
+    except MeasureError as error:
+        print(f"Error: octave.transfer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _pattern(text):
+    try:
+        return int(float(text))
+    except ValueError:
+        raise MeasureError(f"pattern is not a number: {text!r}") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())
