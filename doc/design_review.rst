@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reading, and a second reading later added two cases. This table keeps
-each finding with its failing case, its severity, what was done and what covers it. Figures are schematic.
+The plan was reviewed before design by reading, a second reading later added two cases, and a review of the
+first circuit added R-01 to R-15. This table keeps each finding with its failing case, its severity, what was
+done and what covers it. Figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -55,6 +56,81 @@ each finding with its failing case, its severity, what was done and what covers 
      - signoff/octave.toml adds sf and fs corners at 1.08 V, 85 C and at 1.32 V, -20 C. Every row without
        its own corner list, the phase, harmonic and duty rows among them, runs there with its locked limit.
      - Corners sf_low, sf_high, fs_low and fs_high of the models configuration.
+   * - R-01
+     - The ring into node i fed from node i+1 ended 76 to 123 degrees from equal spacing after seven stages.
+     - serious
+     - The ring into node i is fed from node i+3, the complement of the leading neighbour (first cut, kept).
+     - Rows cascade_selection and phase_typ, and the fault coupling_neighbour.
+   * - R-02
+     - A ring of one small inverter left 20.9 and 4.3 degrees at 470 and 860 MHz, tt.
+     - serious
+     - The ring carries 2.5 units against octave_invl's 3, as one octave_invr of five half-unit fingers; the complement is one finger (octave_invc).
+     - Rows stage_decay_typ and phase_typ.
+   * - R-03
+     - With a fixed ring of three, ff_cold at 470 MHz read 8.8 degrees and ss_hot at 860 MHz a wrong pattern.
+     - serious
+     - Every inverter of the stage is current-limited from octave_bias, so its speed follows the period (R-11).
+     - Rows stage_decay_corners, phase_corners and function_corners.
+   * - R-04
+     - Alike seed drivers start nodes 2, 3, 6 and 7 about 67 degrees from their places, and 4/9 of leading content took the first cut into the leading sequence.
+     - serious
+     - No seed steps: the tracking ring rejects the leading sequence from the plan's and the spoiled seeds.
+     - Row cascade_selection (three seed cases, 470 and 860 MHz).
+   * - R-05
+     - The linear model's table gave the 135-degree mode a larger driven gain than the lagging one, yet the transient settles lagging.
+     - moderate
+     - The linear model (``python3 -m octave.selection``) stays a record of the first cut's mode growth rates only; the stage was designed in transient on three stages.
+     - The stage_transfer bench.
+   * - R-06
+     - Seed steps sized at tt would carry ss at 1.08 V and 860 MHz toward the 135-degree sequence.
+     - serious
+     - No seed steps are used.
+     - Rows phase_corners and function_corners at ss_hot and ss_cold, 860 MHz.
+   * - R-07
+     - One fixed sizing cannot hold the ring's delay inside its window over band and corners.
+     - serious
+     - Superseded by R-11: no band pin; the current tracks the period.
+     - Rows stage_decay_corners and phase_corners.
+   * - R-08
+     - More coupling adds node load where the 1.08 V corners already stopped.
+     - serious
+     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V, and the stage stands still with its input stopped.
+     - Rows stage_swing_low_supply, last_stage_swing_low_supply and stage_stopped.
+   * - R-09
+     - Series-switched width would slow the upper band.
+     - serious
+     - Moot: no band switch is built.
+     - Nothing; kept for the VHF III mode.
+   * - R-10
+     - The simulation-time budget omitted the extracted rows.
+     - moderate
+     - KLU and a step of a 300th of a period; the CI time of this configuration is recorded in the README. The extracted rows come with the drawn cascade.
+     - The CI time in the README.
+   * - R-11
+     - No fixed sizing holds both ends of band and corners.
+     - serious
+     - octave_bias makes I = 2 alpha C_sc vdd f from two 47 fF cap_cmim and mirrors it into every inverter in the stage's 6:5:1 finger ratio.
+     - Rows bias_tracking, stage_decay_typ, stage_decay_corners, phase_typ and phase_corners.
+   * - R-12
+     - With hard-limited currents a node votes for the later edge, and mismatch adds up over the stages.
+     - serious
+     - The 0.5 um limits stay soft. Ring and complement together equal octave_invl's current, a choice made because a ring of two units read 0.47 against 0.34 at ss_hot; early and late single-node errors both decay (tt: 0.53 and 0.56 at 470 MHz, 0.38 and 0.41 at 860 MHz).
+     - Rows stage_decay_typ and stage_decay_corners (patterns 2 and 3) and phase_sigma.
+   * - R-13
+     - A capacitor dumped into a diode tracks vdd - Vgs, and overlapping clocks pass charge.
+     - serious
+     - C_sc is emptied to vss and refilled from x, servoed to 0.3 vdd by a two-stage amplifier; the phases are NOR gates of ck and ckb, never on together, with equal loads.
+     - Rows bias_tracking, bias_stability, bias_static_input and bias_no_input.
+   * - R-14
+     - One filter pole cannot give low ripple and fast settling.
+     - serious
+     - Two capacitors on alternate half-periods, a second pole from an rppd into each rail, and replica trims; ripple is at most 1.1 % on the nmos rail.
+     - Rows bias_ripple and bias_startup.
+   * - R-15
+     - Benches start with the bias unsettled, and runs grow.
+     - moderate
+     - Every bench starts the bias from zero and waits as long as the bias bench reads over the corners (37 ns at 860 MHz, 50 ns at 470 MHz); runs that waited 20 or 30 ns read 21.6 and 3.4 degrees at sf_low, 470 MHz. The ring trio is one device pair on one limit pair.
+     - Row bias_startup, and the CI time in the README.
 
 Limits and start-up
 -------------------

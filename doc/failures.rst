@@ -42,20 +42,17 @@ with three complement inverters broke the complementary timing of the pairs from
 Fix: no more than three complement inverters, and 0.33 um channels. These stayed locked at 860 MHz at ss,
 1.08 V, -20 C on the cascade alone (5.8 degrees), though not in the whole IP (below).
 
-**The correction weakens at the low end of the band.** Not fixed, see the attempts below.
+**The correction weakens at the low end of the band.** Each first-cut stage corrected well only while its
+own speed matched the input's period, and a fixed stage's speed spreads about four times over band and
+corners. Fixed by current limiting from the tracking bias, below.
 
-**The cascade stops at 860 MHz at 1.08 V.** At ss_hot, ss_cold, sf_low and fs_low no output toggles. At
-ss_cold, the one corner probed inside, the node swing shrinks from stage to stage (0.76 V at stage 3 and
-nothing from stage 5 on).
-Cause: 0.33 um channels and three complement inverters per node make the nodes too slow for 860 MHz at
-low supply. Not fixed: a faster stage (0.26 um, tried at tt only) leaves 31 degrees of error at
-470 MHz on the cascade alone, which would lose function_typ.
+**The cascade stops at 860 MHz at 1.08 V.** The first cut's nodes were too slow for 860 MHz at low supply.
+Fixed by the same change: the stage's current follows the period.
 
-Attempts on phase_typ
----------------------
+First-cut attempts on phase_typ
+-------------------------------
 
-The specification's limit is 1.5 degrees at 470 and 860 MHz at tt. Each attempt below was simulated, and
-none meets it. The row stays pending.
+The first cut's limit was missed in three recorded attempts, kept here as they were run.
 
 1. Ring from node i+1 with two complement inverters, 0.13 um devices (the plan's stage). 120 degrees at
    860 MHz and 76 degrees at 470 MHz on the cascade alone. Wrong sequence, as above.
@@ -63,12 +60,138 @@ none meets it. The row stays pending.
    52 degrees at 470 MHz on the cascade alone.
 3. Ring from node i+3, channel length 0.26 to 0.6 um, complement weight 0 to 5, wire load 4 to 80 fF,
    and p/n ratios of 2:1 and 3.7:1 to 4.4:1, about 80 transient runs of the cascade alone. The best
-   stable points were 2.3 degrees at 860 MHz with 11.6 degrees at 470 MHz (0.39 um, 2:1, duty 42 %),
-   and 3.8 degrees at 860 MHz with 18.2 degrees at 470 MHz (0.33 um, 3.7:1, the chosen stage). Every
-   stage that corrects well at 470 MHz loses lock at 860 MHz, because the correction is strongest just
-   below the frequency at which the stage ring stops following its input, and the band is an octave wide.
+   stable points were 2.3 degrees at 860 MHz with 11.6 degrees at 470 MHz, and 3.8 degrees at 860 MHz
+   with 18.2 degrees at 470 MHz.
 
-The whole IP at tt reads the figures in the README, from ``make typ``.
+Tracking corrector
+------------------
+
+Figures in this section are schematic, from scratch transient runs of three stages and a load stage fed with
+error patterns through seed chains (the stage bench before it took octave_bias, with a bench current of
+I_unit fin/860 MHz vdd/1.2 V into unit diodes), or from whole-IP runs of the lo bench, as named.
+
+**Long limit devices vote instead of averaging.** With 2 um by 1 um limit units the plain seed's error decayed
+by 0.61 to 0.85 a stage at tt, ff_cold and ss_hot, against 0.36 to 0.42 with 1 um by 0.5 um units at the
+same current. Cause: a stiff limit gives the node the same current far from its rail as near it, so the
+ring's edge changes the slope less. Fix: 0.5 um limits, whose extra current away from the rail is what lets
+the ring average.
+
+**Mismatch of about 1 degree a stage.** With 0.13 um switches and 0.5 um limits the third stage's rms phase
+read 0.93 degrees over eight seeds (tt, 860 MHz); switch mismatch alone gave 0.66 and limit mismatch alone
+0.61. Larger switches (twice the width, or twice the length) slowed the stage and moved it out of its
+window at ss_hot. Not reduced further: the whole-IP mismatch row is judged in signoff run.
+
+**A dead band at 1.08 V.** At ss_cold a 1.5 um switch passes the 100 uA limit of octave_invl only above
+0.89 V of gate drive, so at the slow corners the switches, not the limits, set the start of each ramp and the
+stage's delay grew to 77 degrees at 860 MHz against 46 degrees at tt, 470 MHz. Switches two and three times
+wider added node load and made it slower still. Fix: a heavier ring (2.5 units against octave_invl's 3), which
+took the plain seed's decay at ss_hot, 860 MHz from 0.47 to 0.34, and the bias's C_sc centred between the
+window's ends.
+
+**No complement, or a full-unit complement.** Without the complement the 135-degree mode decayed by only 0.87
+a stage at tt, 470 MHz. A complement of one unit on a ring of two held the pairs as a latch (the plain seed
+grew by 1.01 at tt, 470 MHz). Fix: half a unit.
+
+**The last stage ran slow.** The driver's first stage still copied the first cut's 0.33 um octave_invl, 2.4
+times the gate area of a stage input, and with 8 fF of wire the last stage ran 20 degrees slower than the
+others and raised the error from 7.5 to 11 degrees at ss_hot, 860 MHz (whole IP). Fix: the driver's first
+stage takes octave_invl's switch devices, and the drivers abut the cascade (4 fF).
+
+**Half-unit cells are not half.** A complement inverter made by halving the unit's widths carried 0.46 to
+0.51 of a unit in its nmos and 0.52 to 0.53 in its pmos over the corners (probe of gates on a unit diode).
+Fix: every limit is built from 0.5 um and 1 um fingers, one for octave_invc, two for a unit, five for the
+ring and six for octave_invl.
+
+**The ring and complement match octave_invl.** With their weights summing to octave_invl's, a stage with its
+bias held and its inputs stopped leaves its nodes 0.3 V from the rail, and the next stage then toggled. With
+octave_bias the current falls to zero when the input stops, so the cascade stands still (row stage_stopped),
+and while running, early and late single-node errors both decay (rows stage_decay_typ and
+stage_decay_corners).
+
+**C_sc of 50 fF ran the stage too fast at 470 MHz.** The whole IP read 1.66 degrees at tt and 1.81 at
+ff_cold at 470 MHz, over the 1.5-degree limit at tt, with 1.0 and 0.9 degrees at ss_hot and ss_cold at
+860 MHz. With 45 fF the ends swapped (0.94 and 0.89 against 1.42 and 1.55). Fix: 47 fF, which read 1.16 to
+1.18 degrees at all four points.
+
+Attempts on stage_decay_typ
+---------------------------
+
+The stage bench's own limit is 0.55 a stage at tt. At 470 MHz the stage runs fast against the period, and the
+late node and the alternating and leading content decay least. Each attempt below was simulated.
+
+1. Ring of two units and a complement of half a unit, a bench current of 28 to 36 uA a unit at 860 MHz:
+   the plain seed decayed by 0.29 to 0.55 at 470 MHz as the current rose, and the whole IP at ss_hot and
+   ss_cold, 860 MHz read 2.76 and 4.86 degrees at the current that kept 470 MHz at 1.76 degrees.
+2. Ring of 2.5 units (the chosen stage) with 2.4 and 2.5 units tried: the 135-degree mode decayed by 0.51
+   to 0.66 at tt, 470 MHz on a bench current, whatever the ring's weight.
+3. The same stage on octave_bias with C_sc of 45, 47 and 50 fF (whole IP): 47 fF balances the band's ends at
+   1.16 to 1.18 degrees, and its stage bench reads 0.49 to 0.56 at tt, 470 MHz. 45 fF would bring 470 MHz
+   down but takes ss_cold at 860 MHz to 1.55 degrees.
+
+The row stays pending with its best figure. The whole-IP rows it serves (phase_typ, phase_corners) are met.
+
+Tracking bias
+-------------
+
+Figures are schematic, from the bias and bias_loop benches at the corners named.
+
+**Amplifier output ceiling.** A five-transistor amplifier with a pmos pair cannot lift the follower's gate above
+x plus the pair's source-gate voltage, so x sat 15 to 30 mV low with a loop gain of 7. Fix: a two-stage
+amplifier.
+
+**Idle instability of the x loop.** The follower's pole scales with its tiny idle current. Fix: the amplifier's
+tail copies the sense diode, so its bandwidth scales with the current.
+
+**Start-up overshoot.** Feeding the second stage's load from the sense diode made a positive-feedback path.
+Fix: that load uses a fixed bias.
+
+**Phases too short at ss, 860 MHz.** The cross-coupled NOR gates and two inverters took half of each phase,
+and the plates ended 10 % short of their charge. Fix: faster gates and uncoupled NOR gates.
+
+**Switch channel charge.** The capacitors drew 11 % (tt) to 18 % (ff_cold) more charge than 2 alpha C vdd f.
+Fix: alpha from 0.2 to 0.3, a smaller C_sc and a fill switch twice the dump switch.
+
+**Reference diodes against loads at vdd/2.** Unit nmos loads read 0.97 to 1.07 of the diode, and the pmos pulls
+lost up to 12 % at 1.08 V with only 0.2 V across them. Common-gate diodes had no headroom, and long-channel
+pulls read 12 % high at ff_cold. Fix: two replica trim loops.
+
+**Trim margin used up at idle.** Channel-length modulation of the copies ate a 12.5 % trim margin and left
+about 0.1 uA a unit with no input. Fix: a one-to-one trim and inverter-driven holds, kept weak (1 um by
+1 um), since a strong hold delayed start-up by 30 ns.
+
+**Coupled trim loops.** The two trims oscillated together at 110 to 125 MHz. Fix: a lower nmos trim gain, and
+capacitors that make the nmos trim faster than the pmos trim.
+
+**Static equal inputs.** ck and ckb held equal and high, or at 0.6 to 0.7 vdd, gave 14 to 118 uA, because the
+NOR latch's symmetric state held both phases half on, which also started the operating point with 20 uA
+flowing. Fix: the NOR gates are not cross-coupled.
+
+**Start-up is longer than wanted.** The rails settle within 2 % in 19 to 49 ns (bias bench, every corner, 470
+and 860 MHz), set by the droop and recovery of x at the slow corners and by the pmos rail slewing about 3 pF.
+A faster amplifier loop (phase margin down to 55 degrees) and a larger keep current gained at most 2 ns, and a
+fixed amplifier tail current or a pull-down boost on the pmos rail gained at most 6 ns at sf_low, 470 MHz.
+Every whole-IP bench waits for it. Whole-IP runs that waited only 20 or 30 ns read 21.6 and 3.4 degrees at
+sf_low, 470 MHz, so the wait is not shortened.
+
+**A second state with static inputs at half supply.** With ck and ckb held at 0.5 vdd at ss_cold, the
+bias_loop bench reads 5.88 uA on a unit, where every other level and corner reads under 0.02 uA. The idle
+holds come to rest with the rails partly on. Not fixed; with the real receiver at rest the current stays
+under 0.02 uA at every corner (bias bench), and the cascade stands still while its inputs do.
+
+Simulation
+----------
+
+**Three inverters into each node cost simulation time.** The ring as two octave_invs and an octave_invc, each
+with its own limit pair, made a whole-IP run take 4.5 minutes for 40 ns. Fix: the ring is one inverter of five
+half-unit fingers on one limit pair, which is the same circuit with 448 fewer devices in the cascade.
+
+**Operating point fails with the bias.** At ss_cold the operating point of the whole IP ended with a singular
+matrix at the receiver's gate node under KLU, and dynamic and true gmin stepping and source stepping all
+failed. Fix: rshunt=1e12 in the spice options, 1.2 pA at 1.2 V on every node.
+
+**ss_cold runs six times slower.** A whole-IP run at ss_cold took 519 s against about 100 s at ss_hot, 385 s of
+it in factoring the matrix with the default solver. Fix: KLU, which gave the same figures to every printed
+digit in 81 s. The project runs no .noise analysis, which KLU breaks.
 
 Receiver
 --------
@@ -96,9 +219,15 @@ falling edge. Fix: an output nmos wider than half the pmos (6.4u against 10u).
 
 **Phase sigma of 0.71 degrees with two stages.** The nmos of the first stage set the phase edge, and the
 kit draws one length mismatch for each instance whatever its width. Fix: three stages, so the phase edge
-starts from the first stage's pmos, and every device split into repeated instances. The driver alone
-read 0.47 degrees (100 scratch samples at 860 MHz, first stage at 0.13 um), still over its 0.4-degree
-share. The first stage now copies octave_invl at 0.33 um, and its mismatch has not been simulated again.
+starts from the first stage's pmos, and every device split into repeated instances. The driver alone read
+0.47 degrees (100 scratch samples at 860 MHz, first stage at 0.13 um).
+
+**The driver's share of mismatch is 0.60 degrees.** With its first stage now the switch devices of
+octave_invl, whose gates see the corrector's slow ramp, the rising output edge reads a sigma of 1.94 ps
+(0.60 degrees at 860 MHz) in 100 samples of seed_drv at tt, which also draw the octave_invl that feeds the
+driver and the mixer switch. The plan allows 0.4 degrees. Not fixed: a larger first stage loads the last
+corrector node, which the stage's tuning counts on being like every other node. The whole-IP row
+phase_sigma judges the sum.
 
 Benches
 -------
