@@ -209,18 +209,29 @@ def positive_number(text, what):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m octave.measure", description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/lo.txt)")
+def post_parser(prog, description, data_name):
+    """Arguments of a bench's post script: the wrdata file, fin and vdd."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("data", nargs="?", help=f"wrdata file (default: $SIGNOFF_DIR/{data_name})")
     parser.add_argument("--fin", help="input frequency in Hz (default: $SIGNOFF_FIN)")
     parser.add_argument("--vdd", help="supply in volts (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def post_inputs(args, data_name):
+    """The wrdata file, fin and vdd, from the arguments or from the bench's environment."""
+    if args.data is None and "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("give a data file, or run as a bench's post script with SIGNOFF_DIR set")
+    data = args.data or Path(os.environ["SIGNOFF_DIR"], data_name)
+    frequency = positive_number(args.fin or os.environ.get("SIGNOFF_FIN"), "fin")
+    vdd = positive_number(args.vdd or os.environ.get("SIGNOFF_VDD"), "vdd")
+    return data, frequency, vdd
+
+
+def main(argv=None):
+    args = post_parser("python3 -m octave.measure", __doc__, "lo.txt").parse_args(argv)
     try:
-        if args.data is None and "SIGNOFF_DIR" not in os.environ:
-            raise MeasureError("give a data file, or run as a bench's post script with SIGNOFF_DIR set")
-        data = args.data or Path(os.environ["SIGNOFF_DIR"], "lo.txt")
-        frequency = positive_number(args.fin or os.environ.get("SIGNOFF_FIN"), "fin")
-        vdd = positive_number(args.vdd or os.environ.get("SIGNOFF_VDD"), "vdd")
+        data, frequency, vdd = post_inputs(args, "lo.txt")
         print(report(measure(read_columns(data), frequency, vdd)))
     except MeasureError as error:
         print(f"Error: octave.measure: {error}", file=sys.stderr)

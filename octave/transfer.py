@@ -1,14 +1,12 @@
 """Decay of a phase-error pattern across the middle of three corrector stages, from one transient run."""
 
-import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from octave.measure import (MEASURED_PERIODS, MeasureError, crossings, mean_phase, positive_number, read_columns,
-                            unwrap_phases)
+from octave.measure import (MEASURED_PERIODS, MeasureError, crossings, mean_phase, post_inputs, post_parser,
+                            read_columns, unwrap_phases)
 
 STAGES = (1, 2, 3)
 STOPPED_PATTERN = 4
@@ -77,18 +75,11 @@ def report(figures):
 # COMMAND
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m octave.transfer", description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/transfer.txt)")
-    parser.add_argument("--fin", help="input frequency in Hz (default: $SIGNOFF_FIN)")
-    parser.add_argument("--vdd", help="supply in volts (default: $SIGNOFF_VDD)")
+    parser = post_parser("python3 -m octave.transfer", __doc__, "transfer.txt")
     parser.add_argument("--pattern", help=f"input pattern, {STOPPED_PATTERN} for the stopped input (default: $SIGNOFF_PATTERN)")
     args = parser.parse_args(argv)
     try:
-        if args.data is None and "SIGNOFF_DIR" not in os.environ:
-            raise MeasureError("give a data file, or run as a bench's post script with SIGNOFF_DIR set")
-        data = args.data or Path(os.environ["SIGNOFF_DIR"], "transfer.txt")
-        frequency = positive_number(args.fin or os.environ.get("SIGNOFF_FIN"), "fin")
-        vdd = positive_number(args.vdd or os.environ.get("SIGNOFF_VDD"), "vdd")
+        data, frequency, vdd = post_inputs(args, "transfer.txt")
         pattern = _pattern(args.pattern or os.environ.get("SIGNOFF_PATTERN", "0"))
         names = [name for stage in STAGES for name in node_names(stage)]
         columns = read_columns(data, required=names)
