@@ -18,8 +18,8 @@ done and what covers it. Figures are schematic.
      - Ring contention at 100 fF nodes would take the IP to about 28 mW at 860 MHz, tt.
      - serious
      - The budget counts C vdd^2 f, the ring inverter's saturation current for three quarters of the period
-       and crowbar. One stage draws 0.73 mA, of which 0.44 mA is 8 C vdd f with C = 53 fF and 0.29 mA is
-       contention (stage_power, tt, 860 MHz).
+       and crowbar. With current-limited inverters one stage draws 0.314 mA, of which 0.250 mA is 8 C vdd f
+       with C = 30.2 fF and 0.065 mA is contention (stage_power, tt, 860 MHz). The first cut drew 0.73 mA.
      - Row stage_current (at most 1.19 mA, a seventh of 10 mW) and power_typ.
    * - DR-02
      - With one weight for every coupling the lagging and leading sequences tie, and the linear model's
@@ -94,7 +94,7 @@ done and what covers it. Figures are schematic.
    * - R-08
      - More coupling adds node load where the 1.08 V corners already stopped.
      - serious
-     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V, and the stage stands still with its input stopped.
+     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With its input stopped no node runs free, but at ss_cold, 860 MHz one node flips once while the bias decays, because octave_invl ties with the ring and complement when every input is equal (row stage_stopped, pending).
      - Rows stage_swing_low_supply, last_stage_swing_low_supply and stage_stopped.
    * - R-09
      - Series-switched width would slow the upper band.
@@ -135,14 +135,83 @@ done and what covers it. Figures are schematic.
 Limits and start-up
 -------------------
 
-The first round did not cover limits and start-up, so these were run once, outside CI, on the schematic:
+The review did not cover limits and start-up, so these were run once, outside CI, on the schematic, with
+``signoff sim`` on a configuration that adds the crossings below to the corners of signoff/octave.toml.
+
+Crossings of the specification's ranges beyond the corner set:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 10 12 12
+
+   * - Crossing
+     - process
+     - vdd
+     - temp
+     - rppd
+     - cap_cmim
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - bcs
+   * - ss_hot_high
+     - ss
+     - 1.32 V
+     - 85 C
+     - wcs
+     - wcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32 V
+     - -20 C
+     - wcs
+     - wcs
+   * - tt_wcs
+     - tt
+     - 1.2 V
+     - 27 C
+     - wcs
+     - wcs
+   * - tt_bcs
+     - tt
+     - 1.2 V
+     - 27 C
+     - bcs
+     - bcs
+
+- Receiver (rx_loop, rx_startup, rx_gain at each crossing): phase margin 75.1 to 83.6 degrees, start-up 0 to
+  19.3 ns (ss_cold_bcs), gain to fb 4.81 at ss_cold_bcs and 8.4 to 10.0 elsewhere, outp and outn swing 101.6
+  to 105.0 % of vdd, edge skew within 4.0 ps. Rows rx_stability and rx_startup hold there.
+- Bias (bias and bias_loop at 470 and 860 MHz): tracking -3.8 to +6.8 %, ripple at most 0.81 %, settling at
+  most 51.0 ns (ss_cold_bcs, 470 MHz, against the row's 60 ns), phase margin 65.3 to 83.5 degrees, and at
+  most 0.041 uA on a unit with no input or a static input (ff_hot_low). The bias rows hold there.
+- Stage (stage_transfer, patterns 0 and 3, 470 and 860 MHz): decay 0.28 to 0.61 except 0.656 at
+  ff_cold_wcs, 470 MHz with a late node (pattern 3), over the 0.65 of stage_decay_corners. The bias follows
+  cap_cmim (52 fF at wcs) while the stage's load is mostly transistor capacitance, so the stage runs fast
+  against the period there. Not mended; listed in signoff/pending (key crossing_ff_cold_wcs). tt_wcs reads
+  0.591 at 470 MHz, pattern 3, under the corner row's limit.
+- Seed and driver (seed_drv): seed delay 56.5 to 126.0 ps, driver duty 50.7 to 51.4 %.
+- Whole IP at ff_cold_wcs (lo, 0.2 and 1.0 Vpp): largest phase error 2.65 degrees at 470 MHz and 0.2 Vpp
+  (phase_corners allows 3), HR3 and HR5 at least 37.2 dB, duty 49.25 to 50.89 %, eight outputs in place.
+
+Start-up and mismatch:
 
 - Receiver gain at 860 MHz, ss_cold, from lo_in to fb: 5.06 (rx_gain). The plan asks for more than 4.
   At 0.2 Vpp, outp and outn reach 103 % and 105 % of vdd.
-- Whole IP from a supply ramp of 20 ns with every node at 0 V and no operating point (lo_startup, tt,
-  860 MHz, 0.4 Vpp, 300 ns): all eight outputs toggle in the lagging order with no stuck node, with a
-  largest phase error of 5.1 degrees read from steps of a hundredth of a period. A shorter run of 80 ns
-  showed static outputs for its first 60 ns. The receiver's input bias, which charges through the
-  210 kOhm feedback resistor, is the likely cause, and this was not examined further. The 300 ns run took
-  830 s of CPU time and is not part of CI.
-- CPU time of the longest lo run: 168 s at tt, 860 MHz (``make typ``), against the plan's 3 minutes.
+- Whole IP from a supply ramp of 20 ns with every node at 0 V and no operating point (lo_startup, 0.4 Vpp,
+  300 ns) at ss_hot and ff_cold, 470 and 860 MHz: all eight outputs in place in the lagging order at each,
+  no stuck node and no wrong sequence, with largest phase errors of 0.53 and 1.21 degrees (ss_hot, 470 and
+  860 MHz) and 1.21 and 1.01 degrees (ff_cold). Each run took 12 to 22 minutes of CPU time and is not
+  part of CI.
+- Driver mismatch with its present first stage (seed_drv, 100 samples at tt, 860 MHz, drawing the
+  octave_invl that feeds the driver and the mixer switch too): the rising output edge's delay has a sigma
+  of 1.93 ps, 0.60 degrees, against the plan's share of 0.4 degrees. The whole-IP row phase_sigma judges
+  the sum (doc/failures.rst, Output driver).

@@ -104,9 +104,20 @@ ring and six for octave_invl.
 
 **The ring and complement match octave_invl.** With their weights summing to octave_invl's, a stage with its
 bias held and its inputs stopped leaves its nodes 0.3 V from the rail, and the next stage then toggled. With
-octave_bias the current falls to zero when the input stops, so the cascade stands still (row stage_stopped),
-and while running, early and late single-node errors both decay (rows stage_decay_typ and
-stage_decay_corners).
+octave_bias the current falls to zero when the input stops, and while running, early and late single-node
+errors both decay (rows stage_decay_typ and stage_decay_corners).
+
+**A node flips while the bias decays after a stop.** At ss_cold, 860 MHz the stage bench with its inputs and
+bias clock stopped (pattern 4) counted one edge in its last four periods (row stage_stopped, signoff run). A
+scratch run of the same point to 100 ns, saving vbn and vbp, shows the cause: with every first-stage input
+held low, each node's octave_invl and its ring and complement pull against each other with equal unit
+counts, so a node's level rests on the balance of its nmos and pmos limits. After the stop vbn falls from
+0.67 V to 0.03 V and vbp rises from 0.31 V to 1.07 V over about 35 ns, not in step, and node 7 of the second
+stage rises once from 0.1 V to 1.04 V between 45 and 60 ns. It does not come back, so the cascade does not
+run free, but it does not stand still either. Not mended and not tried: a heavier octave_invl would end the
+tie, but it lowers the ring's share of each node, and the decay at tt, 470 MHz is already over its limit
+(below). The row stays pending.
+
 
 **C_sc of 50 fF ran the stage too fast at 470 MHz.** The whole IP read 1.66 degrees at tt and 1.81 at
 ff_cold at 470 MHz, over the 1.5-degree limit at tt, with 1.0 and 0.9 degrees at ss_hot and ss_cold at
