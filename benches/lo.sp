@@ -27,8 +27,11 @@ xload6 lo6 mid 0 mixer_load
 xload7 lo7 mid 0 mixer_load
 
 * The bias starts from zero with the input, so the run waits for it and a few periods for the cascade.
-* Steps of a 300th of a period read every phase within 0.01 degrees of a run at a 1000th.
-.tran {1/(300*fin)} {tstop} {tstop-(measured+0.5)/fin} {1/(300*fin)}
+* A relative tolerance of 1e-3 (the configuration's 1e-4 elsewhere) with steps of at most a 150th of a period
+* halves the run against 1e-4 and a 300th, and moves the largest phase error by at most 0.026 degrees (tt at
+* 470 and 860 MHz, ss_cold and fs_low at 860 MHz, sf_high at 470 MHz, ss_hot at 860 MHz).
+.options reltol=1e-3
+.tran {1/(150*fin)} {tstop} {tstop-(measured+0.5)/fin} {1/(150*fin)}
 .save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.node0) v(xdut.node1) v(xdut.node2) v(xdut.node3) v(xdut.node4) v(xdut.node5) v(xdut.node6) v(xdut.node7)
 
 .control

@@ -104,7 +104,7 @@ done and what covers it. Figures are schematic.
    * - R-10
      - The simulation-time budget omitted the extracted rows.
      - moderate
-     - KLU and a step of a 300th of a period; the CI time of this configuration is recorded in the README. The extracted rows come with the drawn cascade.
+     - KLU; the lo bench runs at a relative tolerance of 1e-3 with steps of a 150th of a period, half the time of 1e-4 and a 300th for at most 0.026 degrees of change; the CI time of this configuration is recorded in the README. The extracted rows come with the drawn cascade.
      - The CI time in the README.
    * - R-11
      - No fixed sizing holds both ends of band and corners.
