@@ -119,6 +119,22 @@ xidlepp idle_p vbp_diode vdd vdd sg13_lv_pmos w=1u l=1u
 xidlepn idle_p vbp_diode vss vss sg13_lv_nmos w=0.5u l=4u
 xholdp vbp_diode idle_p vdd vdd sg13_lv_pmos w=1u l=1u
 
+* STOP DETECTOR
+* Left to decay through their diodes, the rails fall out of step over about 30 ns after the input stops, and
+* a ring whose nodes all see equal inputs runs free on whichever polarity stays on. So while the input runs,
+* one phase or the other empties quiet in every half-period; once both phases stay off, quiet charges past
+* vdd/2 in about 2 ns and stopped empties both rails at once. The same holds the rails off while ck and ckb
+* sit at any static level. Each phase carries one equal gate.
+xquieta quiet phase1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xquietb quiet phase2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xquietup quiet bias_p vdd vdd sg13_lv_pmos w=1u l=1u          ; a copy of the 2 uA bias diode
+xclockedp clocked quiet vdd vdd sg13_lv_pmos w=1u l=0.13u
+xclockedn clocked quiet vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstoppedp stopped clocked vdd vdd sg13_lv_pmos w=2u l=0.13u
+xstoppedn stopped clocked vss vss sg13_lv_nmos w=1u l=0.13u
+xstopn vbn stopped vss vss sg13_lv_nmos w=2u l=0.13u          ; vbn under 50 mV within 1.5 ns
+xstopp vbp clocked vdd vdd sg13_lv_pmos w=4u l=0.13u          ; vbp within 50 mV of vdd within 4 ns
+
 * NMOS RAIL TRIM
 * A diode sits at Vds = Vgs while the loads sit near vdd/2, and 0.5 um devices make that a 5 % error over the
 * corners. So one unit on vbn_diode and one more copy of the sense diode meet at nreplica, which is compared

@@ -94,7 +94,7 @@ done and what covers it. Figures are schematic.
    * - R-08
      - More coupling adds node load where the 1.08 V corners already stopped.
      - serious
-     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With its input stopped no node runs free, but at ss_cold, 860 MHz one node flips once while the bias decays, because octave_invl ties with the ring and complement when every input is equal (row stage_stopped, pending).
+     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With every input held, octave_invl ties with the ring and complement, and the ring ran free for 15 to 25 ns while the rails decayed out of step after a stop. A stop detector in octave_bias now pulls both rails off within about 4 ns of the last input edge, and no node moves after that (doc/failures.rst, Tracking corrector).
      - Rows stage_swing_low_supply, last_stage_swing_low_supply and stage_stopped.
    * - R-09
      - Series-switched width would slow the upper band.
@@ -114,12 +114,12 @@ done and what covers it. Figures are schematic.
    * - R-12
      - With hard-limited currents a node votes for the later edge, and mismatch adds up over the stages.
      - serious
-     - The 0.5 um limits stay soft. Ring and complement together equal octave_invl's current, a choice made because a ring of two units read 0.47 against 0.34 at ss_hot; early and late single-node errors both decay (tt: 0.53 and 0.56 at 470 MHz, 0.38 and 0.41 at 860 MHz).
+     - The 0.5 um limits stay soft. Ring and complement together equal octave_invl's current, a choice made because a ring of two units read 0.47 against 0.34 at ss_hot; early and late single-node errors both decay (tt: 0.53 and 0.56 at 470 MHz, 0.38 and 0.41 at 860 MHz). With every input held, the tie let the ring run free while the bias decayed after a stop; the stop detector of R-08 ends that.
      - Rows stage_decay_typ and stage_decay_corners (patterns 2 and 3) and phase_sigma.
    * - R-13
      - A capacitor dumped into a diode tracks vdd - Vgs, and overlapping clocks pass charge.
      - serious
-     - C_sc is emptied to vss and refilled from x, servoed to 0.3 vdd by a two-stage amplifier; the phases are NOR gates of ck and ckb, never on together, with equal loads.
+     - C_sc is emptied to vss and refilled from x, servoed to 0.3 vdd by a two-stage amplifier; the phases are NOR gates of ck and ckb, never on together, with equal loads. While neither phase switches, a stop detector holds both rails off.
      - Rows bias_tracking, bias_stability, bias_static_input and bias_no_input.
    * - R-14
      - One filter pole cannot give low ripple and fast settling.
@@ -190,26 +190,33 @@ Crossings of the specification's ranges beyond the corner set:
 - Receiver (rx_loop, rx_startup, rx_gain at each crossing): phase margin 75.1 to 83.6 degrees, start-up 0 to
   19.3 ns (ss_cold_bcs), gain to fb 4.81 at ss_cold_bcs and 8.4 to 10.0 elsewhere, outp and outn swing 101.6
   to 105.0 % of vdd, edge skew within 4.0 ps. Rows rx_stability and rx_startup hold there.
-- Bias (bias and bias_loop at 470 and 860 MHz): tracking -3.8 to +6.8 %, ripple at most 0.81 %, settling at
-  most 51.0 ns (ss_cold_bcs, 470 MHz, against the row's 60 ns), phase margin 65.3 to 83.5 degrees, and at
-  most 0.041 uA on a unit with no input or a static input (ff_hot_low). The bias rows hold there.
+- Bias (bias and bias_loop at 470 and 860 MHz, run again with the stop detector): tracking -3.9 to +6.7 %,
+  ripple at most 0.81 %, settling at most 51.1 ns (ss_cold_bcs, 470 MHz, against the row's 60 ns), phase
+  margin 65.3 to 83.5 degrees, at most 0.041 uA on a unit with no input and 0.012 uA with a static input
+  (ff_hot_low). The bias rows hold there.
 - Stage (stage_transfer, patterns 0 and 3, 470 and 860 MHz): decay 0.28 to 0.61 except 0.656 at
   ff_cold_wcs, 470 MHz with a late node (pattern 3), over the 0.65 of stage_decay_corners. The bias follows
   cap_cmim (52 fF at wcs) while the stage's load is mostly transistor capacitance, so the stage runs fast
-  against the period there. Not mended; listed in signoff/pending (key crossing_ff_cold_wcs). tt_wcs reads
-  0.591 at 470 MHz, pattern 3, under the corner row's limit.
+  against the period there. Not mended, since a C_sc of 45 fF that mends it (0.626) fails phase_corners at
+  ss_cold_bcs (doc/failures.rst); listed in signoff/pending (key crossing_ff_cold_wcs). tt_wcs reads 0.591
+  at 470 MHz, pattern 3, under the corner row's limit. With the stop detector, pattern 4 shows no node edge
+  after the stop at any crossing, 470 and 860 MHz.
 - Seed and driver (seed_drv): seed delay 56.5 to 126.0 ps, driver duty 50.7 to 51.4 %.
-- Whole IP at ff_cold_wcs (lo, 0.2 and 1.0 Vpp): largest phase error 2.65 degrees at 470 MHz and 0.2 Vpp
-  (phase_corners allows 3), HR3 and HR5 at least 37.2 dB, duty 49.25 to 50.89 %, eight outputs in place.
+- Whole IP at every crossing (lo, 470 and 860 MHz, 0.2 and 1.0 Vpp, with the stop detector): largest phase
+  error 2.66 degrees at ff_cold_wcs, 470 MHz and 0.2 Vpp (phase_corners allows 3), 1.87 at ss_cold_bcs,
+  860 MHz; HR3 and HR5 at least 37.2 dB; duty 49.14 to 51.70 %; eight outputs in place everywhere; the last
+  stage swings at least 91.8 % of vdd (ss_cold_bcs, 860 MHz). The locked rows hold at every crossing.
+- Receiver and seed/driver figures above come from the first run of the crossings; those cells have not
+  changed since.
 
 Start-up and mismatch:
 
 - Receiver gain at 860 MHz, ss_cold, from lo_in to fb: 5.06 (rx_gain). The plan asks for more than 4.
   At 0.2 Vpp, outp and outn reach 103 % and 105 % of vdd.
 - Whole IP from a supply ramp of 20 ns with every node at 0 V and no operating point (lo_startup, 0.4 Vpp,
-  300 ns) at ss_hot and ff_cold, 470 and 860 MHz: all eight outputs in place in the lagging order at each,
-  no stuck node and no wrong sequence, with largest phase errors of 0.53 and 1.21 degrees (ss_hot, 470 and
-  860 MHz) and 1.21 and 1.01 degrees (ff_cold). Each run took 12 to 22 minutes of CPU time and is not
+  300 ns) at ss_hot and ff_cold, 470 and 860 MHz, run again with the stop detector: all eight outputs in
+  place in the lagging order at each, no stuck node and no wrong sequence, with largest phase errors of 0.52
+  and 1.21 degrees (ss_hot, 470 and 860 MHz) and 1.21 and 1.00 degrees (ff_cold). Each run took 12 to 22 minutes of CPU time and is not
   part of CI.
 - Driver mismatch with its present first stage (seed_drv, 100 samples at tt, 860 MHz, drawing the
   octave_invl that feeds the driver and the mixer switch too): the rising output edge's delay has a sigma

@@ -107,22 +107,42 @@ bias held and its inputs stopped leaves its nodes 0.3 V from the rail, and the n
 octave_bias the current falls to zero when the input stops, and while running, early and late single-node
 errors both decay (rows stage_decay_typ and stage_decay_corners).
 
-**A node flips while the bias decays after a stop.** At ss_cold, 860 MHz the stage bench with its inputs and
-bias clock stopped (pattern 4) counted one edge in its last four periods (row stage_stopped, signoff run). A
-scratch run of the same point to 100 ns, saving vbn and vbp, shows the cause: with every first-stage input
-held low, each node's octave_invl and its ring and complement pull against each other with equal unit
-counts, so a node's level rests on the balance of its nmos and pmos limits. After the stop vbn falls from
-0.67 V to 0.03 V and vbp rises from 0.31 V to 1.07 V over about 35 ns, not in step, and node 7 of the second
-stage rises once from 0.1 V to 1.04 V between 45 and 60 ns. It does not come back, so the cascade does not
-run free, but it does not stand still either. Not mended and not tried: a heavier octave_invl would end the
-tie, but it lowers the ring's share of each node, and the decay at tt, 470 MHz is already over its limit
-(below). The row stays pending.
-
+**The cascade runs free while the bias decays after a stop.** At ss_cold, 860 MHz the stage bench with its
+inputs and bias clock stopped (pattern 4) counted one edge in its last four periods (row stage_stopped, signoff
+run). Scratch runs of the same bench to 100 ns at tt and ss_cold, 860 MHz, saving the rails and every node,
+showed more: after the last input edge, stages 2 and 3 went on turning as a ring for 15 to 25 ns, until the
+bias had died. At tt this ended before the row's window, so the row read 0 there. Cause: with every
+first-stage input held, each node sees equal inputs and its octave_invl ties with its ring and complement
+(3 units against 3). After the stop the rails decayed through their own diodes over about 30 ns, at ss_cold
+vbn from 0.67 V to 0.03 V and vbp from 0.31 V to 1.07 V, not in step, so one polarity outweighed the other and
+the ring ran on it.
+First try, not kept: a heavier octave_invl, seven limit fingers against six (3.5 units against 3). The stage
+bench then read 3 edges at ss_cold and 4 at ss_hot, 860 MHz, since the rails' imbalance during the decay
+outgrows a 17 % margin, and the decay at tt, 470 MHz rose to 0.59 to 0.67 (signoff sim, tt, ss_cold, ss_hot
+and ff_cold).
+Fix: a stop detector in octave_bias. Each phase empties a node, quiet, in every half-period; once both stay
+off, a 2 uA copy of the bias diode charges quiet past vdd/2 about 2 ns after the last input edge, and both
+rails are pulled off at once: vbn falls under 50 mV 1.1 to 1.5 ns later and vbp comes within 50 mV of vdd 2.5
+to 3.6 ns later. The same 100 ns runs then show the last node edge 3 to 4 ns after the last input edge, which
+is the last input edges passing through the three stages, and none after it.
+While the input runs the detector only loads each phase with one small gate: the bias bench's tracking moved
+by at most 0.09 points of percent and its settling by at most 0.03 ns (tt, ss_cold, sf_low, ff_cold, 470 and
+860 MHz, signoff sim).
 
 **C_sc of 50 fF ran the stage too fast at 470 MHz.** The whole IP read 1.66 degrees at tt and 1.81 at
 ff_cold at 470 MHz, over the 1.5-degree limit at tt, with 1.0 and 0.9 degrees at ss_hot and ss_cold at
 860 MHz. With 45 fF the ends swapped (0.94 and 0.89 against 1.42 and 1.55). Fix: 47 fF, which read 1.16 to
 1.18 degrees at all four points.
+
+**45 fF fails the slow crossing.** With 47 fF the worst points of phase_corners lie at the skewed corners at
+470 MHz and 0.2 Vpp (sf_high 2.30 and sf_low 2.01 degrees, signoff run), and 45 fF brings them to 1.93 and
+1.41, tt at 470 MHz to 0.95 and the stage bench at tt, 470 MHz to 0.54 (signoff sim, with the stop
+detector). But at ss, 1.08 V, -20 C with rppd and cap_cmim at bcs, a crossing outside the corner set, the
+whole IP at 860 MHz then reads 3.53 and 3.37 degrees at 0.2 and 1.0 Vpp, over the 3 of phase_corners, with
+the last stage swinging 89.3 % of vdd, under 90. 46 fF reads 2.33 to 2.47 degrees and 90.6 %, and 47 fF 1.76
+to 1.87 degrees and 91.8 % (lo, signoff sim). Cause: the smaller capacitor of the bcs corner takes the
+current down with it, while the slow cold transistors already leave the stage at the slow end of its window.
+Not changed: 47 fF stays, the only one of the three that holds the locked rows at that crossing.
 
 Attempts on stage_decay_typ
 ---------------------------
@@ -135,11 +155,30 @@ late node and the alternating and leading content decay least. Each attempt belo
    ss_cold, 860 MHz read 2.76 and 4.86 degrees at the current that kept 470 MHz at 1.76 degrees.
 2. Ring of 2.5 units (the chosen stage) with 2.4 and 2.5 units tried: the 135-degree mode decayed by 0.51
    to 0.66 at tt, 470 MHz on a bench current, whatever the ring's weight.
-3. The same stage on octave_bias with C_sc of 45, 47 and 50 fF (whole IP): 47 fF balances the band's ends at
-   1.16 to 1.18 degrees, and its stage bench reads 0.49 to 0.56 at tt, 470 MHz. 45 fF would bring 470 MHz
-   down but takes ss_cold at 860 MHz to 1.55 degrees.
+3. The same stage on octave_bias with C_sc of 45, 47 and 50 fF (whole IP): 47 fF balances the four points
+   above at 1.16 to 1.18 degrees, and its stage bench reads 0.49 to 0.56 at tt, 470 MHz.
+4. An octave_invl of seven limit fingers (3.5 units), tried against the running-free fault above: 0.59 to
+   0.67 at tt, 470 MHz, worse.
+5. C_sc of 45 fF with the stop detector: 0.45 to 0.54 at tt, 470 MHz and 0.36 to 0.49 at 860 MHz, and 0.28 to
+   0.54 at ss_hot, ss_cold and ff_cold (stage_transfer, signoff sim), which meets the row, but the whole IP
+   then fails phase_corners at the slow crossing (above).
 
-The row stays pending with its best figure. The whole-IP rows it serves (phase_typ, phase_corners) are met.
+The row stays pending with its best figure at 47 fF. The whole-IP rows it serves (phase_typ, phase_corners)
+are met.
+
+Attempts on cascade_selection_phase
+-----------------------------------
+
+The cascade alone, from the plan's seed and two spoiled seeds, is held to the design target of 0.5 degrees
+at tt. 470 MHz misses with every C_sc tried (cascade_select, tt, signoff sim):
+
+1. 47 fF: 0.74 to 0.82 degrees at 470 MHz, 0.22 to 0.32 at 860 MHz (signoff run).
+2. 50 fF: 0.81 to 1.21 degrees at 470 MHz, 0.37 to 0.54 at 860 MHz.
+3. 45 fF: 0.39 to 0.63 degrees at 470 MHz, 0.10 to 0.40 at 860 MHz, and the slow crossing fails (above).
+
+The stage runs fast against the period at 470 MHz, and the C_sc that would slow it there takes the slow end
+out of its window. The row stays pending with its figure at 47 fF; all eight outputs are in place from every
+seed (row cascade_selection).
 
 Tracking bias
 -------------
@@ -185,9 +224,9 @@ Every whole-IP bench waits for it. Whole-IP runs that waited only 20 or 30 ns re
 sf_low, 470 MHz, so the wait is not shortened.
 
 **A second state with static inputs at half supply.** With ck and ckb held at 0.5 vdd at ss_cold, the
-bias_loop bench reads 5.88 uA on a unit, where every other level and corner reads under 0.02 uA. The idle
-holds come to rest with the rails partly on. Not fixed; with the real receiver at rest the current stays
-under 0.02 uA at every corner (bias bench), and the cascade stands still while its inputs do.
+bias_loop bench read 5.88 uA on a unit, where every other level and corner read under 0.02 uA. The idle
+holds came to rest with the rails partly on. Fix: the stop detector (Tracking corrector, above), which holds
+both rails off whenever neither phase switches, so at every static level of ck and ckb.
 
 Simulation
 ----------
