@@ -18,8 +18,8 @@ done and what covers it. Figures are schematic.
      - Ring contention at 100 fF nodes would take the IP to about 28 mW at 860 MHz, tt.
      - serious
      - The budget counts C vdd^2 f, the ring inverter's saturation current for three quarters of the period
-       and crowbar. With current-limited inverters one stage draws 0.314 mA, of which 0.250 mA is 8 C vdd f
-       with C = 30.2 fF and 0.065 mA is contention (stage_power, tt, 860 MHz). The first cut drew 0.73 mA.
+       and crowbar. With current-limited inverters one stage draws 0.314 mA, of which 0.247 mA is 8 C vdd f
+       with C = 29.9 fF and 0.067 mA is contention (stage_power, tt, 860 MHz, signoff run). The first cut drew 0.73 mA.
      - Row stage_current (at most 1.19 mA, a seventh of 10 mW) and power_typ.
    * - DR-02
      - With one weight for every coupling the lagging and leading sequences tie, and the linear model's
@@ -124,7 +124,7 @@ done and what covers it. Figures are schematic.
    * - R-14
      - One filter pole cannot give low ripple and fast settling.
      - serious
-     - Two capacitors on alternate half-periods, a second pole from an rppd into each rail, and replica trims; ripple is at most 1.1 % on the nmos rail.
+     - Two capacitors on alternate half-periods, a second pole from an rppd into each rail, and replica trims; ripple is at most 0.94 % on the nmos rail (bias, eight corners, signoff run).
      - Rows bias_ripple and bias_startup.
    * - R-15
      - Benches start with the bias unsettled, and runs grow.

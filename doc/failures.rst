@@ -172,7 +172,7 @@ Attempts on cascade_selection_phase
 The cascade alone, from the plan's seed and two spoiled seeds, is held to the design target of 0.5 degrees
 at tt. 470 MHz misses with every C_sc tried (cascade_select, tt, signoff sim):
 
-1. 47 fF: 0.74 to 0.82 degrees at 470 MHz, 0.22 to 0.32 at 860 MHz (signoff run).
+1. 47 fF: 0.52 to 0.81 degrees at 470 MHz, 0.22 to 0.31 at 860 MHz (signoff run).
 2. 50 fF: 0.81 to 1.21 degrees at 470 MHz, 0.37 to 0.54 at 860 MHz.
 3. 45 fF: 0.39 to 0.63 degrees at 470 MHz, 0.10 to 0.40 at 860 MHz, and the slow crossing fails (above).
 

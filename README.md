@@ -26,34 +26,38 @@ signoff/pending lists every open row with its figure and reason, and every part 
 ## Results
 
 Schematic figures at tt, 1.2 V, 27 C, 0.4 Vpp from 50 ohm, each output loading one mixer switch gate through
-a 200 um wire. They come from the lo bench in `signoff run signoff/octave.toml` of commit 05139dd (the same
+a 200 um wire. They come from the lo bench in `signoff run signoff/octave.toml` of commit c11371d (the same
 bench as `make typ`), except where a row names another run.
 
 | Figure | 470 MHz | 860 MHz | Limit |
 |---|---|---|---|
-| Max \|phi_k\| | 1.15 deg | 0.32 deg | 1.5 deg |
-| rms of phi_k | 0.72 deg | 0.27 deg | |
-| HR3 of the 1:sqrt2:1 sum | 42.2 dB | 60.8 dB | 28 dB (every corner), 40 dB stretch |
-| HR5 of the 1:sqrt2:1 sum | 42.2 dB | 61.0 dB | 28 dB (every corner), 40 dB stretch |
-| Duty cycle, eight outputs | 49.3 to 50.1 % | 49.9 to 50.3 % | 47 to 53 % |
-| Supply power, drivers included | 3.19 mW | 5.51 mW | 20 mW at 860 MHz |
+| Max \|phi_k\| | 1.18 deg | 0.32 deg | 1.5 deg |
+| rms of phi_k | 0.73 deg | 0.27 deg | |
+| HR3 of the 1:sqrt2:1 sum | 42.4 dB | 61.0 dB | 28 dB (every corner), 40 dB stretch |
+| HR5 of the 1:sqrt2:1 sum | 42.3 dB | 61.2 dB | 28 dB (every corner), 40 dB stretch |
+| Duty cycle, eight outputs | 49.3 to 50.2 % | 49.9 to 50.3 % | 47 to 53 % |
+| Supply power, drivers included | 3.19 mW | 5.52 mW | 20 mW at 860 MHz |
 | Outputs rail to rail and in order | 8 | 8 | 8 |
 
 Over the eight corners, 470 and 860 MHz, 0.2 and 1.0 Vpp (same run, schematic):
 
 | Row | Worst figure | Where | Limit |
 |---|---|---|---|
-| Max \|phi_k\| (phase_corners) | 2.30 deg | sf_high, 470 MHz, 0.2 Vpp | 3 deg |
+| Max \|phi_k\| (phase_corners) | 2.29 deg | sf_high, 470 MHz, 0.2 Vpp | 3 deg |
 | HR3 (hr3_corners) | 40.1 dB | fs_high, 470 MHz, 0.2 Vpp | 28 dB |
 | HR5 (hr5_corners) | 39.4 dB | sf_high, 470 MHz, 0.2 Vpp | 28 dB |
-| Duty cycle (duty_corners) | 49.04 to 51.43 % | sf_high, 470 MHz, 0.2 Vpp | 47 to 53 % |
+| Duty cycle (duty_corners) | 49.03 to 51.43 % | sf_high, 470 MHz, 0.2 Vpp | 47 to 53 % |
 | Outputs in place (function_corners) | 8 at every point | | 8 |
-| Seventh stage's smallest node swing at 1.08 V | 92.6 % of vdd | ss_hot, 860 MHz, 0.2 Vpp | 90 % |
-| Sigma of phi_k, 20 mismatch samples (phase_sigma) | 1.19 deg | tt, 860 MHz, 0.4 Vpp | 1.5 deg, 1.0 deg stretch (missed) |
+| Seventh stage's smallest node swing at 1.08 V | 92.5 % of vdd | ss_hot, 860 MHz, 0.2 Vpp | 90 % |
+| Sigma of phi_k, 20 mismatch samples (phase_sigma) | 1.13 deg | tt, 860 MHz, 0.4 Vpp | 1.5 deg, 1.0 deg stretch (missed) |
 
 The eight corners are the four of the locked limits (tt; ss_hot, ss at 1.08 V and 85 C; ss_cold, ss at
 1.08 V and -20 C; ff_cold, ff at 1.32 V and -20 C) and four skewed ones that signoff/octave.toml adds (sf_low
 and fs_low at 1.08 V and 85 C, sf_high and fs_high at 1.32 V and -20 C).
+At six crossings of the specification's ranges beyond that set (rppd and cap_cmim at their own slow and fast
+corners against the transistors', and fast and hot at low supply), run once outside CI with `signoff sim` on
+the schematic, every locked row holds: the worst phase error is 2.66 degrees (ff, 1.32 V, -20 C, wcs, 470 MHz,
+0.2 Vpp). doc/design_review.rst (Limits and start-up) gives the figures.
 
 Block figures (same run, schematic, over the corners each row names):
 
@@ -61,22 +65,25 @@ Block figures (same run, schematic, over the corners each row names):
 |---|---|---|
 | Receiver loop phase margin | 77.1 to 82.4 deg | rx_loop, eight corners |
 | Receiver start-up after 90 % of supply | 0 to 26.3 ns | rx_startup, eight corners |
-| Bias unit current against 2 alpha C_sc vdd f | -5.5 to +6.8 % (limit 10 %) | bias, eight corners, 470 and 860 MHz |
-| Ripple on a limited unit current | at most 0.95 % peak to peak (limit 2 %) | bias, eight corners |
+| Bias unit current against 2 alpha C_sc vdd f | -5.6 to +6.7 % (limit 10 %) | bias, eight corners, 470 and 860 MHz |
+| Ripple on a limited unit current | at most 0.94 % peak to peak (limit 2 %) | bias, eight corners |
 | Bias settling from the input's start | 18.9 to 49.2 ns (limit 60 ns) | bias, eight corners |
 | Bias current with the receiver at rest | at most 0.017 uA a unit (limit 0.05 uA) | bias, eight corners |
-| Bias current with ck and ckb static and equal | up to 5.88 uA at ss_cold, 0.5 vdd (limit 0.05 uA, missed) | bias_loop, eight corners |
+| Bias current with ck and ckb static and equal | at most 0.0053 uA a unit (limit 0.05 uA) | bias_loop, eight corners |
 | Bias amplifier phase margin | 66.5 to 79.3 deg (limit 60 deg) | bias_loop, eight corners |
 | Bias supply power at 860 MHz | 0.86 mW (limit 1 mW) | bias, tt |
 | One corrector stage at 860 MHz | 0.314 mA (limit 1.19 mA) | stage_power, tt |
 | Error decay across one stage, typical | 0.38 to 0.56 (limit 0.55, missed at 470 MHz) | stage_transfer, tt, four patterns |
 | Error decay across one stage, window's ends | 0.28 to 0.57 (limit 0.65) | stage_transfer, ss_hot, ss_cold, ff_cold |
-| Third stage's smallest node swing at 1.08 V | 92.9 % of vdd (limit 90 %) | stage_transfer, four 1.08 V corners |
-| Node edges after the input and bias clock stop | 1 at ss_cold, 860 MHz, 0 elsewhere (limit 0, missed) | stage_transfer, tt, ss_cold, ff_cold |
+| Third stage's smallest node swing at 1.08 V | 92.8 % of vdd (limit 90 %) | stage_transfer, four 1.08 V corners |
+| Node edges after the input and bias clock stop | 0 (limit 0) | stage_transfer, tt, ss_cold, ff_cold |
 | Cascade alone from three seeds, outputs in place | 8 from every seed | cascade_select, tt, 470 and 860 MHz |
-| Cascade alone from three seeds, max \|phi_k\| | 0.22 to 0.82 deg (design target 0.5 deg, missed at 470 MHz) | cascade_select, tt |
+| Cascade alone from three seeds, max \|phi_k\| | 0.22 to 0.81 deg (design target 0.5 deg, missed at 470 MHz) | cascade_select, tt |
 
-Open rows (signoff/pending gives each with its reason): stage_decay_typ, stage_stopped, cascade_selection_phase and bias_static_input are missed as shown above, phase_sigma_stretch is missed, and model_agreement has no figure until the model is built. Every row of the locked limits but model_agreement is met on the schematic.
+Open rows (signoff/pending gives each with its reason): stage_decay_typ and cascade_selection_phase are missed
+at 470 MHz as shown above, the stage bench's corner decay is missed at one crossing (0.656 against 0.65),
+phase_sigma_stretch is missed, and model_agreement has no figure until the model is built. Every other row of
+the locked limits is met on the schematic.
 
 Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
 lagging order with all eight outputs in place at ss_hot and ff_cold, 470 and 860 MHz (lo_startup, run once
@@ -92,8 +99,8 @@ outside CI with `signoff sim`, schematic; doc/design_review.rst, Limits and star
 | vss | ground | |
 
 The IP works from -20 to 85 C with no trim, and has no control input. With no input the tracking bias
-turns the correctors' current off and the outputs come to rest; at ss_cold, 860 MHz one node of the
-second stage flips once while the bias decays (row stage_stopped, pending).
+turns the correctors' current off, and the cascade comes to rest within 3 to 4 ns of the input's last edge
+(row stage_stopped; 100 ns scratch runs of stage_transfer at tt and ss_cold, 860 MHz, schematic).
 
 ## Using it
 
@@ -103,8 +110,8 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
     make check    # the measurement tests and every sign-off configuration, as CI does
 
 `make corners` prints max phase error, HR3, HR5, duty cycle and supply current at every corner, and
-`make mc` runs the mismatch samples at 860 MHz. `make check` took 29 minutes (1741 s, the sign-off spec check 1606 s of it) on 8 cores in .ci/run on a clean
-clone of commit 05139dd. layout, drc, lvs, pex, model, sweep and datasheet are not built yet and say so.
+`make mc` runs the mismatch samples at 860 MHz. `make check` took 26 minutes (1576 s, the sign-off spec check 1472 s of it) on 8 cores in .ci/run on a clean
+clone of commit c11371d. layout, drc, lvs, pex, model, sweep and datasheet are not built yet and say so.
 
 The project needs these tools on PATH: ngspice (45), `signoff`, the project's sign-off tool, and the IHP
 SG13G2 kit under PDK_ROOT. `signoff run signoff/octave.toml` judges every row of the specification. Its last
