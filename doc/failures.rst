@@ -248,7 +248,8 @@ check at 2557 s; its runs added up to about 337 CPU minutes, 224 of them in 54 w
 of a period alone gained 8 to 32 % on a lo run, and the stage bench gained nothing from it, since the
 tolerance sets its steps. Fix: the lo bench alone runs at a relative tolerance of 1e-3 with steps of a 150th of
 a period, which takes a run at tt, 860 MHz from 208 s to 106 s (each timed among six runs at once) and moves the
-largest phase error by at most 0.026 degrees at six points.
+largest phase error by at most 0.026 degrees at six points. The clean-clone run of .ci/run then took 1741 s,
+and 1576 s after the stop detector was added.
 
 Receiver
 --------
