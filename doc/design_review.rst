@@ -94,7 +94,7 @@ done and what covers it. Figures are schematic.
    * - R-08
      - More coupling adds node load where the 1.08 V corners already stopped.
      - serious
-     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With every input held, octave_invl ties with the ring and complement, and the ring ran free for 15 to 25 ns while the rails decayed out of step after a stop. A stop detector in octave_bias now pulls both rails off within about 4 ns of the last input edge, and no node moves after that (doc/failures.rst, Tracking corrector).
+     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With every input held, octave_invl ties with the ring and complement, and the ring ran free for 15 to 25 ns while the rails decayed out of step after a stop. A stop detector in octave_bias now starts pulling both rails off about 3 ns after the last input edge, and no node moves later than 4 ns after that edge (doc/failures.rst, Tracking corrector).
      - Rows stage_swing_low_supply, last_stage_swing_low_supply and stage_stopped.
    * - R-09
      - Series-switched width would slow the upper band.
@@ -216,8 +216,8 @@ Start-up and mismatch:
 - Whole IP from a supply ramp of 20 ns with every node at 0 V and no operating point (lo_startup, 0.4 Vpp,
   300 ns) at ss_hot and ff_cold, 470 and 860 MHz, run again with the stop detector: all eight outputs in
   place in the lagging order at each, no stuck node and no wrong sequence, with largest phase errors of 0.52
-  and 1.21 degrees (ss_hot, 470 and 860 MHz) and 1.21 and 1.00 degrees (ff_cold). Each run took 12 to 22 minutes of CPU time and is not
-  part of CI.
+  and 1.21 degrees (ss_hot, 470 and 860 MHz) and 1.21 and 1.00 degrees (ff_cold). Each run took 12 to 22
+  minutes of CPU time and is not part of CI.
 - Driver mismatch with its present first stage (seed_drv, 100 samples at tt, 860 MHz, drawing the
   octave_invl that feeds the driver and the mixer switch too): the rising output edge's delay has a sigma
   of 1.93 ps, 0.60 degrees, against the plan's share of 0.4 degrees. The whole-IP row phase_sigma judges
