@@ -39,15 +39,4 @@ xc5 out1 out5 vbn vbp vdd vss octave_invc
 xc6 out2 out6 vbn vbp vdd vss octave_invc
 xc7 out3 out7 vbn vbp vdd vss octave_invc
 
-* WIRES
-* Each node is one 42 um Metal2 track between grounded shields 0.42 um away (about 0.25 fF/um from the
-* kit's extraction coefficients), plus 1.5 fF of taps to the slices.
-xw0 out0 vss cparasitic c=12f
-xw1 out1 vss cparasitic c=12f
-xw2 out2 vss cparasitic c=12f
-xw3 out3 vss cparasitic c=12f
-xw4 out4 vss cparasitic c=12f
-xw5 out5 vss cparasitic c=12f
-xw6 out6 vss cparasitic c=12f
-xw7 out7 vss cparasitic c=12f
 .ends octave_stage
