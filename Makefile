@@ -16,6 +16,7 @@ build/setup.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH: the project needs the signoff sign-off tool"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@touch $@
@@ -36,15 +37,41 @@ mc: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup pex
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
-# NOT BUILT YET
+# LAYOUT
 
-layout drc lvs pex:
-	@echo "make $@: the drawn cascade is not built yet (signoff/pending, key layout)"; exit 1
+LAYOUT_GDS = build/layout/octave_cascade.gds
+MAGIC = magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: setup
+	@rm -f $(LAYOUT_GDS)
+	@$(MAKE) --no-print-directory $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/octave_cascade_png.py
+
+$(LAYOUT_GDS): layout/octave_cascade.tcl | setup
+	@rm -f $@
+	$(MAGIC) layout/octave_cascade.tcl </dev/null
+	@test -s $@ || { echo "make: Magic wrote no $@"; exit 1; }
+
+drc: setup $(LAYOUT_GDS)
+	signoff run signoff/octave_cascade.toml --only drc
+
+lvs: setup $(LAYOUT_GDS)
+	signoff run signoff/octave_cascade.toml --only lvs
+
+# Magic extracts each finger as a device, and the whole-IP run then takes several times as long; the merged
+# netlist is the one that signoff/octave_cascade.toml names as extracted.
+pex: setup $(LAYOUT_GDS)
+	signoff extract -D merged= --to build/extracted signoff/octave_cascade.toml
+	@mkdir -p build/pex
+	$(PYTHON) -m octave.fingers build/extracted/octave_cascade.spice build/pex/octave_cascade.spice
+
+# NOT BUILT YET
 
 model:
 	@echo "make model: the Verilog-A model is not built yet (signoff/pending, key model)"; exit 1

@@ -1,6 +1,6 @@
 octave_cascade sequence selection from three seeds
 
-.include ../circuits/octave_cascade.sp
+.include ../circuits/octave_cascade_estimated.sp
 .include ../circuits/octave_drv.sp
 .include ../circuits/octave_bias.sp
 .include seed_drivers.sp

@@ -1,6 +1,7 @@
 octave_stage supply current between two loading stages
 
 .include ../circuits/octave_stage.sp
+.include ../circuits/octave_node_wires.sp
 .include seed_drivers.sp
 .include ../circuits/octave_bias.sp
 
@@ -35,18 +36,23 @@ xbias ck ckb vbn vbp vaux 0 octave_bias
 * STAGES
 xdrive a0 a1 a2 a3 a4 a5 a6 a7
 + b0 b1 b2 b3 b4 b5 b6 b7 vbn vbp vaux 0 octave_stage
+xwb b0 b1 b2 b3 b4 b5 b6 b7 0 octave_node_wires
 xdut b0 b1 b2 b3 b4 b5 b6 b7
 + c0 c1 c2 c3 c4 c5 c6 c7 vbn vbp vdd 0 octave_stage
+xwc c0 c1 c2 c3 c4 c5 c6 c7 0 octave_node_wires
 xload c0 c1 c2 c3 c4 c5 c6 c7
 + d0 d1 d2 d3 d4 d5 d6 d7 vbn vbp vaux 0 octave_stage
+xwd d0 d1 d2 d3 d4 d5 d6 d7 0 octave_node_wires
 
 * CAPACITANCE PROBE
 * A static copy of the stage under test and its load, with inputs 0 to 3 low and 4 to 7 high.
 * The node capacitance is taken from the admittance at fin of node 0 (high) and node 4 (low), averaged.
 xprobe 0 0 0 0 vaux vaux vaux vaux
 + q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vaux 0 octave_stage
+xwq q0 q1 q2 q3 q4 q5 q6 q7 0 octave_node_wires
 xprobeload q0 q1 q2 q3 q4 q5 q6 q7
 + r0 r1 r2 r3 r4 r5 r6 r7 vbn vbp vaux 0 octave_stage
+xwr r0 r1 r2 r3 r4 r5 r6 r7 0 octave_node_wires
 iprobe0 0 q0 dc 0 ac 1
 iprobe4 0 q4 dc 0 ac 0
 

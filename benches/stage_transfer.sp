@@ -1,5 +1,6 @@
 * Three corrector stages in a row, fed with a known error pattern
 .include ../circuits/octave_stage.sp
+.include ../circuits/octave_node_wires.sp
 .include seed_drivers.sp
 .include ../circuits/octave_bias.sp
 
@@ -56,6 +57,10 @@ xs1 a0 a1 a2 a3 a4 a5 a6 a7 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 vbn vbp vdd 
 xs2 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 vbn vbp vdd 0 octave_stage
 xs3 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 vbn vbp vdd 0 octave_stage
 xs4 s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s4_0 s4_1 s4_2 s4_3 s4_4 s4_5 s4_6 s4_7 vbn vbp vaux 0 octave_stage
+xw1 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 0 octave_node_wires
+xw2 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 0 octave_node_wires
+xw3 s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 0 octave_node_wires
+xw4 s4_0 s4_1 s4_2 s4_3 s4_4 s4_5 s4_6 s4_7 0 octave_node_wires
 
 * Every node starts from the level that the static first input gives it, so the operating point does not have
 * to resolve the ring's latch.

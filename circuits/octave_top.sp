@@ -1,7 +1,7 @@
 * octave_top
 .include octave_rx.sp
 .include octave_seed.sp
-.include octave_cascade.sp
+.include octave_cascade_estimated.sp
 .include octave_drv.sp
 .include octave_bias.sp
 

@@ -104,7 +104,7 @@ done and what covers it. Figures are schematic.
    * - R-10
      - The simulation-time budget omitted the extracted rows.
      - moderate
-     - KLU; the lo bench runs at a relative tolerance of 1e-3 with steps of a 150th of a period, half the time of 1e-4 and a 300th for at most 0.026 degrees of change; the CI time of this configuration is recorded in the README. The extracted rows come with the drawn cascade.
+     - KLU; the lo bench runs at a relative tolerance of 1e-3 with steps of a 150th of a period, half the time of 1e-4 and a 300th for at most 0.026 degrees of change; the CI time of this configuration is recorded in the README. Timed once on the extracted cascade (tt, 860 MHz, one run each): 89 s on the schematic, 346 s with every finger a device of its own, 93 s with the fingers merged into one device as the schematic draws them, so make pex merges them.
      - The CI time in the README.
    * - R-11
      - No fixed sizing holds both ends of band and corners.
@@ -222,3 +222,44 @@ Start-up and mismatch:
   octave_invl that feeds the driver and the mixer switch too): the rising output edge's delay has a sigma
   of 1.93 ps, 0.60 degrees, against the plan's share of 0.4 degrees. The whole-IP row phase_sigma judges
   the sum (doc/failures.rst, Output driver).
+
+Drawn cascade
+-------------
+
+layout/octave_cascade.tcl draws the cascade from the kit's Magic generators: 54.6 by 255.35 um with its end
+straps (13942 um2, signoff), seven rows of 46.0 by 17.05 um and eight buses of 17.0 um. A slice is 4.6 um
+wide and holds octave_invl below its well tap and octave_invr with octave_invc above it, with the 0.5 um limits
+folded into two rows that share a gate bar. The matching choices and what each guards:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Choice
+     - Failing case it guards
+     - Measured (signoff extract of the final layout)
+   * - Every node one Metal2 track the row's length (46 um), between vss shields 0.8 um away
+     - A node with more wire runs late in every stage, and the cascade does not correct an error that each
+       stage adds again
+     - Wiring of a middle stage's nodes 23.60 to 23.65 fF, output tracks 20.38 to 20.43 fF
+   * - Three Metal3 stubs a node, each the whole bus high, in the same order in every column
+     - Stubs cut to their track would give each node its own length and its own crossings
+     - Included in the figures above
+   * - A dummy slice at each row end, its stubs on the bottom shield
+     - End slices would see other neighbours than the middle ones
+     - Node pairs (2, 4) and (7, 0) couple 0.12 and 0.16 fF against 0.44 and 0.33 fF elsewhere, since the
+       dummies' stubs are grounded; the totals stay equal
+   * - Substrate and well taps in every slice
+     - Body and well potentials that differ along the row, and latch-up
+     - LVS match with every body on its rail (signoff run signoff/octave_cascade.toml)
+   * - One device orientation, no rotated or mirrored device
+     - Tilted implants and gradients that differ between fingers of one inverter
+     - By construction of the script
+
+The schematic estimate of 12 fF of wire a node was low by a factor of two. At 23.6 fF and with the stage as
+sized, the whole IP on the extracted cascade reads 0.23 degrees at 470 MHz and 0.93 degrees at 860 MHz at tt,
+0.4 Vpp (signoff sim with the cascade's netlist from make pex, against 1.18 and 0.32 degrees on the schematic),
+but at 860 MHz it loses the order at ss_hot, ss_cold and sf_low, so the stage is to be resized for the drawn
+load before the layout key goes into the whole IP's configuration.
+The failure notes (Drawn cascade) give the earlier extractions and the resizing attempts.
+

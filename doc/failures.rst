@@ -269,6 +269,66 @@ resistance seen at the gate. Fix: 210 kOhm, which gives 20 to 29 MHz over the co
 **Edge skew of -10.6 ps between outp and outn at ss_cold.** The pmos of the transmission gate in the true
 path passed rising edges too slowly. Fix: 3u instead of 2u. The skew is within 3.2 ps at every corner.
 
+Drawn cascade
+-------------
+
+Figures in this section come from Magic's extraction of layout/octave_cascade.tcl (signoff extract, fingers
+merged by make pex) and from scratch ``signoff sim`` runs of the lo bench with that netlist in place of the
+schematic cascade, as named.
+
+**The node wiring is twice the estimate.** The schematic carries 12 fF of wire on each node (one 42 um track
+between shields). The drawn stage reads 23.6 fF on every node of a middle stage (23.60 to 23.65 fF) and 20.4 fF
+on the output tracks, of which 8.5 fF is to vss and the rest couples to other nodes and to the inverters'
+inner nodes. Cause: the estimate left out the three full-height stubs of each node in its bus and the wiring
+inside the slice. Other floorplans read more: a 6.45 um slice with one row for each device kind 30.7 fF, a
+4.2 um slice in four levels 31.5 to 34.3 fF over two versions (its Metal3 links cost more than the shorter track saved), the final
+folded 4.6 um slice 26.35 fF with tracks 0.42 um from their shields and 36.5 fF at 0.21 um. Kept: the folded
+slice with tracks 0.8 um from their shields.
+
+**The corrector stops on the extracted cascade.** With the stage as sized for 12 fF (C_sc of 47 fF), the whole
+IP on the first extraction (34.3 fF a node) gave no ordered output at tt, 860 MHz (phase error 129 degrees,
+outputs_ok 0) and no rising edge on lo0 at 470 MHz. Grounding every coupling capacitor gave the same, and
+12 fF to ground in place of the extracted wiring gave 1.67 degrees, so the load itself, not the coupling, moves
+the stage out of its window: the limited current was set for about 30 fF a node and now meets about 50.
+On the final drawing (23.6 fF) the fast end
+recovers and the slow end does not: at tt, 0.4 Vpp the whole IP reads 0.23 degrees at 470 MHz and 0.93 at
+860 MHz, and over 0.2 and 1.0 Vpp ff_cold, ss_cold, ss_hot and sf_low read 0.38 to 0.88 degrees at 470 MHz and
+ff_cold 0.44 at 860 MHz, but at 860 MHz ss_hot and ss_cold order at most one output (129 to 154 degrees) and
+sf_low three (22.7 degrees at 1.0 Vpp; no rising edge on lo0 at 0.2 Vpp). fs_low, fs_high and sf_high were not
+run. The cascade alone (cascade_select, the analog configuration) gives no edge at ss_cold, 860 MHz. Not
+mended yet; the whole IP's rows stay on the schematic until it is.
+
+**Attempts at resizing for the extracted load.** Each attempt scaled the widths of the extracted netlist
+(limit fingers by L, switch fingers by S, C_sc at 47 fF unless named), at 0.2 Vpp, with the lo deck's
+settling raised to 87 ns so that the bias had settled, except where marked (max phase error in degrees):
+
+=========================================  ========  =============  ===========================
+Design                                      tt 470    sf_high 470    ss_hot 860
+=========================================  ========  =============  ===========================
+34.3 fF extraction, C_sc 82 fF              0.93 (1)  not run        not run
+34.3 fF, L 1.6                              0.88 (1)  2.55 (2)       outputs static after 75 ns
+34.3 fF, L 1.7                              1.33      3.14           outputs static
+34.3 fF, L 1.75                             1.55      3.80           outputs static
+34.3 fF, L 1.7, S 1.3                       1.00      2.79           12.4
+34.3 fF, L 1.9, S 1.3                       1.90      5.00           1.94
+34.3 fF, L 1.7, S 1.6                       0.57      1.89           8.66
+34.3 fF, L 1.7, S 2.0                       0.35      0.61           19.4
+26.35 fF, L 1.8, S 2.0                      2.77      6.62           0.67
+26.35 fF, L 2.1, S 2.0                      7.90      13.4           0.75
+26.35 fF, L 1.55, S 2.0                     1.18      no op. point   1.06
+26.35 fF, L 1.65, S 2.0                     1.75      3.77           0.79
+=========================================  ========  =============  ===========================
+
+(1) at 0.4 Vpp and (2) with the deck's own settling. C_sc of 82 fF met the phase rows at tt (0.93 and 0.62 degrees) but took octave_bias to
+1.37 mW at 860 MHz (bias bench, tt), over bias_power, so the extra current must come from the stage's mirror
+ratio, not from C_sc. Wider limits alone latch the slow corner, whose switches then carry more current than
+they pass at 1.08 V. Wider switches mend that but add load, so the fast end leaves its window unless the
+limits follow only part of the way. L 1.55 with S 2.0 met tt and ss_hot (1.18 and 1.06 degrees), but its
+sf_high run found no operating point, as L 1.6 did at every ss_cold point on the first extraction. The wider
+limits also load the rails, which then settle in up to 54 ns (ss_hot, 470 MHz, bias bench with the wider
+load, against 49.2 ns), past the lo deck's settling. Still to do: the operating point at the cold corners,
+the search between L 1.5 and L 1.6, the drawing with the new widths, and every row run again.
+
 Output driver
 -------------
 
