@@ -132,8 +132,8 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
     make check    # the measurement tests and every sign-off configuration, as CI does
 
 `make corners` prints max phase error, HR3, HR5, duty cycle and supply current at every corner, and
-`make mc` runs the mismatch samples at 860 MHz. `make check` took 26 minutes (1576 s, the sign-off spec check 1472 s of it) on 8 cores in .ci/run on a clean
-clone of commit c11371d, before the drawn cascade's configuration was added. model, sweep and datasheet are not
+`make mc` runs the mismatch samples at 860 MHz. `make check` took 33 minutes (1950 s, of which the spec check of signoff/octave.toml took 1622 s and that of
+signoff/octave_cascade.toml 201 s) on 8 cores in .ci/run on a clean clone of commit 47fe75c. model, sweep and datasheet are not
 built yet and say so.
 
 The project needs these tools on PATH: ngspice (45), Magic (8.3) with the kit's Magic set-up, `signoff`, the
