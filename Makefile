@@ -23,13 +23,13 @@ build/setup.stamp: requirements.txt
 
 # SIMULATION
 
-typ: setup
+typ: setup pex
 	$(SIM) lo --corner tt --samples 0 --at fin=$(FREQ) --at vin=$(VIN) --out build/typ
 
-corners: setup
+corners: setup pex
 	$(SIM) lo --corner $(CORNERS) --samples 0 --at fin=$(FREQ) --at vin=$(VIN) --out build/corners
 
-mc: setup
+mc: setup pex
 	$(SIM) lo --corner tt --samples $(SAMPLES) --at fin=860e6 --at vin=$(VIN) --out build/mc
 
 # TESTS AND SIGN-OFF

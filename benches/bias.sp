@@ -49,9 +49,12 @@ xwiresn4 seedn4 0 cparasitic c=8f
 xdut outp outn vbn vbp vdd_bias 0 octave_bias
 
 * RAIL LOAD
-* 335 limit devices of each kind with their drains at vdd/2, and one more of each whose current is measured.
-xloadn mid vbn 0 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=335
-xloadp mid vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 m=335
+* The cascade's 672 limit fingers of each kind less two, with their drains at vdd/2, and one bias unit of each
+* kind (two diode fingers) whose current is measured.
+xloadn mid vbn 0 0 sg13_lv_nmos w=0.72u l=0.5u m=670
+xloadp mid vbp vdd vdd sg13_lv_pmos w=1.44u l=0.5u m=670
+xrailn vbn 0 cparasitic c=353f    ; the drawn cascade's rails
+xrailp vbp 0 cparasitic c=349f
 vsensen mid drainn 0
 xunitn drainn vbn 0 0 sg13_lv_nmos w=1u l=0.5u ng=2
 vsensep drainp mid 0

@@ -18,8 +18,10 @@ vmid mid 0 {vdd/2}
 vhigh high 0 {vdd}
 
 .subckt rail_load vbn vbp mid vdd vss
-xloadn mid vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=2 m=335
-xloadp mid vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 m=335
+xloadn mid vbn vss vss sg13_lv_nmos w=0.72u l=0.5u m=670
+xloadp mid vbp vdd vdd sg13_lv_pmos w=1.44u l=0.5u m=670
+xrailn vbn vss cparasitic c=353f    ; the drawn cascade's rails
+xrailp vbp vss cparasitic c=349f
 vsensen mid drainn 0
 xunitn drainn vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=2
 vsensep drainp mid 0

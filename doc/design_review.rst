@@ -31,7 +31,9 @@ done and what covers it. Figures are schematic.
        rate of each mode and the intrinsic gain (A0 = 30.5): the lagging mode grows fastest with this
        ring, and the 135-degree mode with the ring from i+1.
      - Rows cascade_selection and cascade_selection_phase (cascade_select at 470 and 860 MHz from the plan's
-       seed and from seeds with extra 135-degree and leading content), and the fault coupling_neighbour.
+       seed and from seeds with extra 135-degree and leading content), and the fault coupling_neighbour
+       (caught by stage_decay_corners). On the stage resized for the drawn cascade the seed with leading
+       content leaves the outputs static; both rows are pending (signoff/pending).
    * - DR-03
      - Edges straddling a period boundary give phi_0 = 315 degrees on a correct circuit.
      - serious
@@ -60,7 +62,8 @@ done and what covers it. Figures are schematic.
      - The ring into node i fed from node i+1 ended 76 to 123 degrees from equal spacing after seven stages.
      - serious
      - The ring into node i is fed from node i+3, the complement of the leading neighbour (first cut, kept).
-     - Rows cascade_selection and phase_typ, and the fault coupling_neighbour.
+     - Rows cascade_selection and phase_typ, and the fault coupling_neighbour, which the stage bench catches
+       (stage_decay_corners, decay 1.27 to 1.41 at 860 MHz from the alternating pattern).
    * - R-02
      - A ring of one small inverter left 20.9 and 4.3 degrees at 470 and 860 MHz, tt.
      - serious
@@ -129,7 +132,7 @@ done and what covers it. Figures are schematic.
    * - R-15
      - Benches start with the bias unsettled, and runs grow.
      - moderate
-     - Every bench starts the bias from zero and waits as long as the bias bench reads over the corners (37 ns at 860 MHz, 50 ns at 470 MHz); runs that waited 20 or 30 ns read 21.6 and 3.4 degrees at sf_low, 470 MHz. The ring trio is one device pair on one limit pair.
+     - Every bench starts the bias from zero and waits as long as the bias bench reads over the corners (47 ns at 860 MHz, 60 ns at 470 MHz, since the drawn cascade loads the rails more); runs that waited 20 or 30 ns read 21.6 and 3.4 degrees at sf_low, 470 MHz. The ring trio is one device pair on one limit pair.
      - Row bias_startup, and the CI time in the README.
 
 Limits and start-up
@@ -194,11 +197,16 @@ Crossings of the specification's ranges beyond the corner set:
   ripple at most 0.81 %, settling at most 51.1 ns (ss_cold_bcs, 470 MHz, against the row's 60 ns), phase
   margin 65.3 to 83.5 degrees, at most 0.041 uA on a unit with no input and 0.012 uA with a static input
   (ff_hot_low). The bias rows hold there.
+These runs are of the stage as first sized, on the schematic cascade. On the stage resized for the drawn
+cascade only ff_cold_wcs was run again, on the stage bench: decay 0.34 to 0.47 (patterns 1 and 3, 470 and
+860 MHz), within stage_decay_corners, so the miss below is gone. The whole IP was not run again at the
+crossings.
+
 - Stage (stage_transfer, patterns 0 and 3, 470 and 860 MHz): decay 0.28 to 0.61 except 0.656 at
   ff_cold_wcs, 470 MHz with a late node (pattern 3), over the 0.65 of stage_decay_corners. The bias follows
   cap_cmim (52 fF at wcs) while the stage's load is mostly transistor capacitance, so the stage runs fast
-  against the period there. Not mended, since a C_sc of 45 fF that mends it (0.626) fails phase_corners at
-  ss_cold_bcs (doc/failures.rst); listed in signoff/pending (key crossing_ff_cold_wcs). tt_wcs reads 0.591
+  against the period there. A C_sc of 45 fF that mended it (0.626) failed phase_corners at ss_cold_bcs
+  (doc/failures.rst). tt_wcs reads 0.591
   at 470 MHz, pattern 3, under the corner row's limit. With the stop detector, pattern 4 shows no node edge
   after the stop at any crossing, 470 and 860 MHz.
 - Seed and driver (seed_drv): seed delay 56.5 to 126.0 ps, driver duty 50.7 to 51.4 %.
@@ -226,8 +234,8 @@ Start-up and mismatch:
 Drawn cascade
 -------------
 
-layout/octave_cascade.tcl draws the cascade from the kit's Magic generators: 54.6 by 255.35 um with its end
-straps (13942 um2, signoff), seven rows of 46.0 by 17.05 um and eight buses of 17.0 um. A slice is 4.6 um
+layout/octave_cascade.tcl draws the cascade from the kit's Magic generators: 54.6 by 275.58 um with its end
+straps (15047 um2, signoff), seven rows of 46.0 by 19.94 um and eight buses of 17.0 um. A slice is 4.6 um
 wide and holds octave_invl below its well tap and octave_invr with octave_invc above it, with the 0.5 um limits
 folded into two rows that share a gate bar. The matching choices and what each guards:
 
@@ -241,13 +249,13 @@ folded into two rows that share a gate bar. The matching choices and what each g
    * - Every node one Metal2 track the row's length (46 um), between vss shields 0.8 um away
      - A node with more wire runs late in every stage, and the cascade does not correct an error that each
        stage adds again
-     - Wiring of a middle stage's nodes 23.60 to 23.65 fF, output tracks 20.38 to 20.43 fF
+     - Wiring of a middle stage's nodes 25.21 to 25.26 fF, output tracks 21.90 to 21.95 fF
    * - Three Metal3 stubs a node, each the whole bus high, in the same order in every column
      - Stubs cut to their track would give each node its own length and its own crossings
      - Included in the figures above
    * - A dummy slice at each row end, its stubs on the bottom shield
      - End slices would see other neighbours than the middle ones
-     - Node pairs (2, 4) and (7, 0) couple 0.12 and 0.16 fF against 0.44 and 0.33 fF elsewhere, since the
+     - Node pairs (2, 4) and (7, 0) couple 0.14 and 0.17 fF against 0.59 and 0.35 fF elsewhere, since the
        dummies' stubs are grounded; the totals stay equal
    * - Substrate and well taps in every slice
      - Body and well potentials that differ along the row, and latch-up
@@ -256,10 +264,47 @@ folded into two rows that share a gate bar. The matching choices and what each g
      - Tilted implants and gradients that differ between fingers of one inverter
      - By construction of the script
 
-The schematic estimate of 12 fF of wire a node was low by a factor of two. At 23.6 fF and with the stage as
-sized, the whole IP on the extracted cascade reads 0.23 degrees at 470 MHz and 0.93 degrees at 860 MHz at tt,
-0.4 Vpp (signoff sim with the cascade's netlist from make pex, against 1.18 and 0.32 degrees on the schematic),
-but at 860 MHz it loses the order at ss_hot, ss_cold and sf_low, so the stage is to be resized for the drawn
-load before the layout key goes into the whole IP's configuration.
+The schematic estimate of 12 fF of wire a node was low by a factor of two, and the stage as first sized lost
+the phase order on the extracted cascade at ss_hot, ss_cold and sf_low, 860 MHz. The stage was resized for the
+drawn load (limit fingers 1.44 times the bias diodes', switches twice as wide) and drawn again. signoff/octave.toml
+now names the merged extraction as the cascade, so every bench that instantiates octave_cascade runs on it.
+Figures of the whole IP on the extracted cascade, from the signoff run of signoff/octave.toml (lo, eight
+corners, 470 and 860 MHz, 0.2 and 1.0 Vpp), next to those of the schematic cascade as first sized:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Extracted, resized stage
+     - Schematic, first sizing
+   * - Max \|phi_k\| at tt, 0.4 Vpp, 470 and 860 MHz (phase_typ)
+     - 0.31 and 0.36 deg
+     - 1.18 and 0.32 deg
+   * - Max \|phi_k\| over the corners (phase_corners)
+     - 2.29 deg (ss_hot and ss_cold, 860 MHz, 0.2 Vpp)
+     - 2.29 deg (sf_high, 470 MHz, 0.2 Vpp)
+   * - HR3 and HR5, worst corner
+     - 46.5 and 44.8 dB (ss_cold, 860 MHz, 0.2 Vpp)
+     - 40.1 and 39.4 dB
+   * - Duty cycle, worst corner
+     - 48.75 to 52.00 %
+     - 49.03 to 51.43 %
+   * - Supply power at 860 MHz, tt, 0.4 Vpp
+     - 7.70 mW
+     - 5.52 mW
+   * - Sigma of phi_k, 20 mismatch samples, tt, 860 MHz (mean)
+     - 1.12 deg
+     - 1.13 deg
+
+The slow end now sets the worst phase error, where the schematic's was the fast end. The stage bench keeps the
+schematic stage with an estimated wire, calibrated to 15 fF to ground against the extracted cascade (design
+failures, Drawn cascade), and on it the decay is 0.21 to 0.52 over tt, ss_hot, ss_cold and ff_cold, so
+stage_decay_typ, missed at 470 MHz on the first sizing, is met. The smallest swing of the third stage at
+1.08 V is 88.8 % at ss_hot, 860 MHz, from the plain seed (pattern 0), under the row's 90 %, while the
+seventh stage in the extracted whole IP swings at least 94.8 % there (signoff/pending, stage_swing_low_supply).
+From the seed with leading content the resized cascade leaves its outputs static (cascade_select, tt), on the
+extracted and the estimated netlist alike, so cascade_selection is pending with its cause (design failures,
+Drawn cascade).
 The failure notes (Drawn cascade) give the earlier extractions and the resizing attempts.
 

@@ -3,26 +3,30 @@ set top octave_cascade
 set stages 7
 
 # GEOMETRY (um)
+set w_nl 0.72         ;# finger widths of the limits
+set w_pl 1.44
+set w_ns 0.5          ;# and of the switches
+set w_ps 1.0
 # u is measured inside a level from its vss tap toward the vdd tap; a level maps u to y = base + dir * u.
 set W 4.6
-set u_vss 0.30        ;# substrate tap, 0.3 um of pSD from the nmos limit's gate
-set u_vdd 8.525       ;# well tap, clear of the pSD grown round the pmos limit
+set u_vss 0.23        ;# substrate tap, its pSD 0.3 um from the nmos limit's gate
+set u_vdd 9.97        ;# well tap, clear of the pSD grown round the pmos limit
 set H [expr {2 * $u_vdd}]
-set u_nwell 3.87
+set u_nwell 4.13      ;# 0.31 um from the nmos switch's diffusion
 # Device centres (poly centre): limit rows a (outer) and b (inner) share a gate bar
-set u_nla 1.15
-set u_nlb 1.90
-set u_ns 3.27
-set u_ps 4.57
-set u_plb 6.05
-set u_pla 7.30
+set u_nla 1.165
+set u_nlb 2.135
+set u_ns 3.475
+set u_ps 5.035
+set u_plb 6.985       ;# gate poly 0.18 um from the pmos switch's
+set u_pla 8.675
 # Bands: Metal1 rails and bars, Metal2 bars (low, high), and the dummy slices' Metal1 middle bars
-set band {vbn {1.445 1.605} low {2.35 2.64} nsgate {2.93 3.09} out {3.77 4.01} psgate {4.865 5.025}
-    high {5.345 5.545} vbp {6.595 6.755} dvss {3.59 3.75} dvdd {3.99 4.15}}
-# Contact pitch along a device row: l + 2 * contact-to-gate, and 0.57 for the nmos switch's dogbone
+set band {vbn {1.57 1.73} low {2.44 2.73} nsgate {3.02 3.18} out {4.01 4.25} psgate {5.58 5.74}
+    high {6.06 6.26} vbp {7.75 7.91} dvss {3.55 3.71} dvdd {3.93 4.09}}
+# Contact pitch along a device row: l + 2 * contact-to-gate
 set pitch_l 0.88
 set pitch_ps 0.51
-set pitch_ns 0.57
+set pitch_ns 0.51
 # Inverters of each level: name, fingers, centre, for the switches and for limit rows a and b. A row b limit
 # contact lies over the row a contact of the same net, or clear of row a.
 # Level 2 puts octave_invc on the left, so that the three stubs of a slice stand about 1.15 um apart.
@@ -39,8 +43,8 @@ set levels [list \
 # Metal3 columns, which are also the bus stubs: x_a (node k: octave_invl's input from below, the output above),
 # x_b (node k+3, octave_invr's input), x_c (node k+4, octave_invc's input)
 set x_a $cx_l
-set x_b [expr {$cx_rs + 0.27}]
-set x_c [expr {$cx_cs + 0.27}]
+set x_b [expr {$cx_rs + $pitch_ps / 2}]
+set x_c [expr {$cx_cs + $pitch_ps / 2}]
 set input [dict create l $x_a r $x_b c $x_c]
 # Bus: 17 Metal2 tracks (vss, node 0, vss, node 1, ... node 7, vss), 0.2 um wide and 0.8 um apart: at 0.42 um
 # apart a node carried 2.7 fF more, at 0.21 um 10 fF more
@@ -114,7 +118,8 @@ proc m3_column {x y1 y2} { rect m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
 # DEVICES
 # One device of the kit's generator, its poly centred at (x, u), gate contacts toward +u ("up") or -u ("down").
 # The generator draws at the origin of the cell being edited, so each variant is drawn once in its own cell and
-# placed as is: all devices keep the generator's orientation.
+# placed as is: all devices keep the generator's orientation. Its source and drain Metal1 reaches w / 2 + 0.025
+# from the poly centre away from the gate contacts and w / 2 - 0.165 toward them.
 set made {}
 proc device {kind w l nf x u gate} {
     global dir made top current
@@ -141,9 +146,10 @@ proc gate_span {cx nf pitch half} {
     return [list [expr {$cx - $reach}] [expr {$cx + $reach}]]
 }
 proc gate_via_x {cx nf} {
+    global pitch_ps
     set j [expr {$nf / 2}]
     if {$j % 2 == 0} { set j [expr {$nf % 2 ? $j + 1 : $j - 1}] }
-    return [expr {$cx + ($j - $nf / 2.0) * 0.54}]
+    return [expr {$cx + ($j - $nf / 2.0) * $pitch_ps}]
 }
 
 # Tap rows: a contact strip with its diffusion and Metal1 (the kit's contact drawer), the diffusion the whole
@@ -162,7 +168,7 @@ proc tap_row {kind yy} {
 
 # The devices, taps and rails of a slice, the same in node and dummy slices
 proc slice_devices {} {
-    global levels W H u_vss u_vdd u_nwell u_nla u_nlb u_ns u_ps u_plb u_pla
+    global levels W H w_nl w_pl w_ns w_ps u_vss u_vdd u_nwell u_nla u_nlb u_ns u_ps u_plb u_pla
     rect nwell 0 $u_nwell $W [expr {$H - $u_nwell}]
     tap_row n $u_vdd
     rect m1 0 [expr {$u_vdd - 0.29}] $W [expr {$u_vdd + 0.29}]
@@ -174,16 +180,16 @@ proc slice_devices {} {
         lassign $lv b d switches rowa rowb
         level $b $d
         foreach {name nf cx} $switches {
-            device n 0.25 0.13 $nf $cx $u_ns down
-            device p 0.5 0.13 $nf $cx $u_ps up
+            device n $w_ns 0.13 $nf $cx $u_ns down
+            device p $w_ps 0.13 $nf $cx $u_ps up
         }
         foreach {name nf cx} $rowa {
-            device n 0.5 0.5 $nf $cx $u_nla up
-            device p 1.0 0.5 $nf $cx $u_pla down
+            device n $w_nl 0.5 $nf $cx $u_nla up
+            device p $w_pl 0.5 $nf $cx $u_pla down
         }
         foreach {name nf cx} $rowb {
-            device n 0.5 0.5 $nf $cx $u_nlb down
-            device p 1.0 0.5 $nf $cx $u_plb up
+            device n $w_nl 0.5 $nf $cx $u_nlb down
+            device p $w_pl 0.5 $nf $cx $u_plb up
         }
     }
 }
@@ -222,7 +228,7 @@ proc level_wiring {switches rowa rowb links} {
             lrect m1 [expr {$x - 0.13}] [expr {$u_pla + 0.4}] [expr {$x + 0.13}] [expr {$u_vdd - 0.2}]
         }
         if {$b && !$private_b} {
-            via1 $x [expr {$u_nlb + 0.095}]
+            via1 $x [expr {$u_nlb - 0.05}]    ;# low on the contact, so that its Metal2 clears the low bar
             via1 $x [expr {$u_plb - 0.095}]
             if {$a} {
                 via1 $x [expr {$u_nla - 0.095}]
@@ -230,12 +236,12 @@ proc level_wiring {switches rowa rowb links} {
                 set nbot [expr {$u_nla - 0.24}]
                 set ptop [expr {$u_pla + 0.24}]
             } else {
-                via1 $x [expr {$u_vss + 0.05}]
+                via1 $x 0.35    ;# middle of the vss rail
                 via1 $x $u_vdd
-                set nbot [expr {$u_vss - 0.095}]
+                set nbot 0.205
                 set ptop [expr {$u_vdd + 0.145}]
             }
-            lrect m2 [expr {$x - 0.1}] $nbot [expr {$x + 0.1}] [expr {$u_nlb + 0.24}]
+            lrect m2 [expr {$x - 0.1}] $nbot [expr {$x + 0.1}] [expr {$u_nlb + 0.095}]
             lrect m2 [expr {$x - 0.1}] [expr {$u_plb - 0.24}] [expr {$x + 0.1}] $ptop
         }
         set name ""
@@ -267,9 +273,8 @@ proc level_wiring {switches rowa rowb links} {
             set xn [contact $cx $nf $pitch_ns $j]
             set xp [contact $cx $nf $pitch_ps $j]
             if {$j % 2 == 0} {
-                via1 $xn [expr {$u_ns + 0.11}]
-                lrect m1 [expr {$xn - 0.155}] [expr {$u_ns + 0.005}] [expr {$xn + 0.155}] [expr {$u_ns + 0.30}]
-                lrect m2 [expr {$xn - 0.1}] [mid low] [expr {$xn + 0.1}] [expr {$u_ns + 0.255}]
+                via1 $xn [expr {$u_ns + 0.095}]
+                lrect m2 [expr {$xn - 0.1}] [mid low] [expr {$xn + 0.1}] [expr {$u_ns + 0.24}]
                 via1 $xp [expr {$u_ps - 0.095}]
                 lrect m2 [expr {$xp - 0.1}] [expr {$u_ps - 0.24}] [expr {$xp + 0.1}] [mid high]
                 dict lappend lo $name [expr {$xn - 0.1}] [expr {$xn + 0.1}]
@@ -351,21 +356,21 @@ proc stub_columns {} {
 # grounds them.
 
 proc dummy_level {switches rowa rowb spine} {
-    global u_nla u_nlb u_ns u_ps u_plb u_pla u_vdd pitch_l pitch_ns pitch_ps
+    global u_nla u_nlb u_ns u_ps u_plb u_pla u_vdd w_nl w_pl w_ns w_ps pitch_l pitch_ns pitch_ps
     # Limit contacts to the rails across the shared gate bar; a row b contact with no row a contact under it
     # goes to the switches' gate bar instead
     set lim [list $spine]
     set sw [list $spine]
     dict for {x col} [limit_columns $rowa $rowb] {
         if {[dict exists $col a]} {
-            set ntop [expr {[dict exists $col b] ? $u_nlb + 0.275 : $u_nla + 0.085}]
-            set pbot [expr {[dict exists $col b] ? $u_plb - 0.525 : $u_pla - 0.335}]
+            set ntop [expr {[dict exists $col b] ? $u_nlb + $w_nl / 2 + 0.025 : $u_nla + $w_nl / 2 - 0.165}]
+            set pbot [expr {[dict exists $col b] ? $u_plb - $w_pl / 2 - 0.025 : $u_pla - $w_pl / 2 + 0.165}]
             lrect m1 [expr {$x - 0.13}] 0.55 [expr {$x + 0.13}] $ntop
             lrect m1 [expr {$x - 0.13}] $pbot [expr {$x + 0.13}] [expr {$u_vdd - 0.2}]
             if {[dict exists $col b]} { lappend lim [expr {$x - 0.13}] [expr {$x + 0.13}] }
         } else {
-            lrect m1 [expr {$x - 0.13}] [expr {$u_nlb - 0.085}] [expr {$x + 0.13}] [hi nsgate]
-            lrect m1 [expr {$x - 0.13}] [lo psgate] [expr {$x + 0.13}] [expr {$u_plb + 0.335}]
+            lrect m1 [expr {$x - 0.13}] [expr {$u_nlb - $w_nl / 2 + 0.165}] [expr {$x + 0.13}] [hi nsgate]
+            lrect m1 [expr {$x - 0.13}] [lo psgate] [expr {$x + 0.13}] [expr {$u_plb + $w_pl / 2 - 0.165}]
             lappend sw [expr {$x - 0.13}] [expr {$x + 0.13}]
         }
     }
@@ -389,7 +394,9 @@ proc dummy_level {switches rowa rowb spine} {
     lrect m1 [expr {$spine - 0.1}] 0.55 [expr {$spine + 0.1}] [hi dvss]
     lrect m1 [expr {$spine - 0.1}] [lo dvdd] [expr {$spine + 0.1}] [expr {$u_vdd - 0.2}]
     # Fill between the spine and the switch straps next to it
-    foreach pitch [list $pitch_ns $pitch_ps] u1 [list [expr {$u_ns + 0.03}] [lo dvdd]] u2 [list [hi dvss] [expr {$u_ps + 0.085}]] {
+    set bottoms [list [expr {$u_ns - $w_ns / 2 + 0.165}] [lo dvdd]]
+    set tops [list [hi dvss] [expr {$u_ps + $w_ps / 2 - 0.165}]]
+    foreach pitch [list $pitch_ns $pitch_ps] u1 $bottoms u2 $tops {
         foreach {name nf cx} $switches {
             for {set j 0} {$j <= $nf} {incr j} {
                 set x [contact $cx $nf $pitch $j]

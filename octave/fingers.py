@@ -76,7 +76,7 @@ def merge(lines):
             f"w={width * fingers / 1000:g}u l={length / 1000:g}u ng={fingers} "
             f"ad={device['ad'] * 1e12:.6g}p as={device['as'] * 1e12:.6g}p "
             f"pd={device['pd'] * 1e6:.6g}u ps={device['ps'] * 1e6:.6g}u"
-            + "".join(f" {name}={number:g}" for name, number in others))
+            + "".join(f" {name}={amount:g}" for name, amount in others))
 
     ends = max(i for i, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
     return kept[:ends] + merged + kept[ends:], sum(g["fingers"] for g in groups.values()), len(order), shorted
