@@ -7,7 +7,7 @@ octave_cascade sequence selection from three seeds
 
 .param vdd=1.2 fin=860e6 seedcase=0
 .param tper={1/fin} tedge=60p cascade=6 measured=4
-* The bias bench reads at most 44 ns to settle at 860 MHz and 56 ns at 470 MHz over the corners.
+* The bias bench reads at most 44 ns to settle at 860 MHz and 57 ns at 470 MHz over the corners.
 .param settle={47n + 13n*(860e6 - fin)/390e6}
 .param tstop={settle + (cascade+measured)*tper}
 .csparam measure_from={tstop - measured*tper}

@@ -6,7 +6,7 @@
 
 .param vdd=1.2 fin=860e6 pattern=0
 .param tper={1/fin} tedge=60p cascade=6 measured=4
-* The bias bench reads at most 44 ns to settle at 860 MHz and 56 ns at 470 MHz over the corners.
+* The bias bench reads at most 44 ns to settle at 860 MHz and 57 ns at 470 MHz over the corners.
 .param settle={47n + 13n*(860e6 - fin)/390e6}
 .param tstop={settle + (cascade+measured)*tper} stop={floor(0.5*tstop/tper)}
 

@@ -4,7 +4,7 @@
 * The drawn node reads 25.2 fF in extraction, a third of it coupling to other nodes and to inner nodes of
 * the inverters, and its devices carry the layout's junctions. Schematic devices add their own pre-layout
 * estimate, so the figure here is the one at which the schematic cascade in the whole IP reads as the
-* extracted one does at ss_hot, 860 MHz (design review, Drawn cascade).
+* extracted one does at ss_hot, 860 MHz (design failures, Drawn cascade).
 xw0 n0 vss cparasitic c=15f
 xw1 n1 vss cparasitic c=15f
 xw2 n2 vss cparasitic c=15f

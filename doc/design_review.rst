@@ -225,7 +225,8 @@ Start-up and mismatch:
   300 ns) at ss_hot and ff_cold, 470 and 860 MHz, run again with the stop detector: all eight outputs in
   place in the lagging order at each, no stuck node and no wrong sequence, with largest phase errors of 0.52
   and 1.21 degrees (ss_hot, 470 and 860 MHz) and 1.21 and 1.00 degrees (ff_cold). Each run took 12 to 22
-  minutes of CPU time and is not part of CI.
+  minutes of CPU time and is not part of CI. On the stage resized for the drawn cascade and its extraction,
+  run again at ss_hot and tt, 860 MHz: eight outputs in the lagging order, 2.08 and 0.39 degrees.
 - Driver mismatch with its present first stage (seed_drv, 100 samples at tt, 860 MHz, drawing the
   octave_invl that feeds the driver and the mixer switch too): the rising output edge's delay has a sigma
   of 1.93 ps, 0.60 degrees, against the plan's share of 0.4 degrees. The whole-IP row phase_sigma judges
@@ -268,7 +269,7 @@ The schematic estimate of 12 fF of wire a node was low by a factor of two, and t
 the phase order on the extracted cascade at ss_hot, ss_cold and sf_low, 860 MHz. The stage was resized for the
 drawn load (limit fingers 1.44 times the bias diodes', switches twice as wide) and drawn again. signoff/octave.toml
 now names the merged extraction as the cascade, so every bench that instantiates octave_cascade runs on it.
-Figures of the whole IP on the extracted cascade, from the signoff run of signoff/octave.toml (lo, eight
+Figures of the whole IP on the extracted cascade, from the signoff run of signoff/octave.toml in .ci/run of commit 6fb5dc3 (lo, eight
 corners, 470 and 860 MHz, 0.2 and 1.0 Vpp), next to those of the schematic cascade as first sized:
 
 .. list-table::

@@ -338,7 +338,7 @@ with no input the bias holds every limit device off, so the cascade's nodes hang
 0.13 nA on a node against tens of microamps of limited current; the schematic runs are unchanged by it.
 
 **The bias settles later with the heavier rails.** The rails now carry 1.44 times the gate area and the drawn
-cascade's 330 fF of wiring, and the bias bench settles in up to 56.4 ns (ss_hot, 470 MHz) against 49.2 ns.
+cascade's 350 fF of wiring, and the bias bench settles in up to 56.7 ns (ss_hot, 470 MHz) against 49.2 ns.
 With the lo deck's 37 ns of settling at 860 MHz, the extracted IP read 4.76 and 3.78 degrees at ss_hot and
 ss_cold, 0.2 Vpp, against 1.88 and 1.84 with 47 ns. Fix: 47 ns of settling at 860 MHz (60 ns at 470 MHz) in
 lo, cascade_select and stage_transfer.

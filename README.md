@@ -26,7 +26,7 @@ yet. signoff/pending lists every open row with its figure and reason, and every 
 
 Figures at tt, 1.2 V, 27 C, 0.4 Vpp from 50 ohm, each output loading one mixer switch gate through a 200 um
 wire, with the drawn cascade extracted (make pex) and the receiver, seeds, bias and drivers on the
-schematic. They come from the lo bench in a `signoff run signoff/octave.toml` of this tree (the same bench as
+schematic. They come from the lo bench in `signoff run signoff/octave.toml` in .ci/run of commit 6fb5dc3 (the same bench as
 `make typ`).
 
 | Figure | 470 MHz | 860 MHz | Limit |
@@ -65,8 +65,8 @@ Block figures (same run, schematic, over the corners each row names):
 | Receiver loop phase margin | 77.1 to 82.4 deg | rx_loop, eight corners |
 | Receiver start-up after 90 % of supply | 0 to 26.3 ns | rx_startup, eight corners |
 | Bias unit current against 2 alpha C_sc vdd f | -5.7 to +6.7 % (limit 10 %) | bias, eight corners, 470 and 860 MHz |
-| Ripple on a limited unit current | at most 0.57 % peak to peak (limit 2 %) | bias, eight corners |
-| Bias settling from the input's start | 23.0 to 56.4 ns (limit 60 ns) | bias, eight corners |
+| Ripple on a limited unit current | at most 0.56 % peak to peak (limit 2 %) | bias, eight corners |
+| Bias settling from the input's start | 23.1 to 56.7 ns (limit 60 ns) | bias, eight corners |
 | Bias current with the receiver at rest | at most 0.017 uA a unit (limit 0.05 uA) | bias, eight corners |
 | Bias current with ck and ckb static and equal | at most 0.0053 uA a unit (limit 0.05 uA) | bias_loop, eight corners |
 | Bias amplifier phase margin | 66.6 to 79.4 deg (limit 60 deg) | bias_loop, eight corners |
@@ -87,7 +87,8 @@ figure until the model is built. Every row of the locked limits that has a bench
 Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
 lagging order with all eight outputs in place at ss_hot and ff_cold, 470 and 860 MHz (lo_startup, run once
 outside CI with `signoff sim` on the stage as first sized and the schematic cascade; doc/design_review.rst,
-Limits and start-up).
+Limits and start-up). On the drawn cascade the same start-up at ss_hot and tt, 860 MHz gives all eight
+outputs in order, at 2.08 and 0.39 degrees (lo_startup, signoff sim, extracted, run once outside CI).
 
 ## Layout
 
@@ -132,9 +133,11 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
     make check    # the measurement tests and every sign-off configuration, as CI does
 
 `make corners` prints max phase error, HR3, HR5, duty cycle and supply current at every corner, and
-`make mc` runs the mismatch samples at 860 MHz. With the extracted cascade the spec check of
-signoff/octave.toml took 2712 s in a run that shared the 8 cores with other simulations; the time of a
-clean .ci/run is not recorded yet. model, sweep and datasheet are not built yet and say so.
+`make mc` runs the mismatch samples at 860 MHz. `make check` took 62 minutes (3741 s, of which the spec
+check of signoff/octave.toml took 2896 s, its fault 487 s and the spec check of signoff/octave_cascade.toml
+336 s) in .ci/run on a clean clone of commit 6fb5dc3 on 8 cores, which two lo_startup runs shared for its
+first 33 minutes. That is over the 45 minutes aimed at; the extracted lo runs and the 20 mismatch samples on
+the extraction take most of it. model, sweep and datasheet are not built yet and say so.
 
 The project needs these tools on PATH: ngspice (45), Magic (8.3) with the kit's Magic set-up, `signoff`, the
 project's sign-off tool, and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/octave.toml` judges every
