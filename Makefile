@@ -2,7 +2,7 @@
 PYTHON ?= python3
 FREQ ?= 470e6,860e6
 VIN ?= 0.4
-CORNERS ?= tt,ss_hot,ss_cold,ff_cold,sf_low,sf_high,fs_low,fs_high
+CORNERS ?= tt,ss_hot,ss_cold,ff_cold,sf_low,sf_high,fs_low,fs_high,ss_cold_mimlow,ss_hot_mimlow,ff_cold_mimhigh
 SAMPLES ?= 20
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -65,7 +65,8 @@ lvs: setup $(LAYOUT_GDS)
 	signoff run signoff/octave_cascade.toml --only lvs
 
 # Magic extracts each finger as a device, and the whole-IP run then takes several times as long; the merged
-# netlist is the one that signoff/octave_cascade.toml names as extracted.
+# netlist is the one that signoff/octave_cascade.toml names as extracted. Its wiring capacitors are scaled by
+# the kit's cap_cpara, as cparasitic is, so they follow the capacitance corner.
 pex: setup $(LAYOUT_GDS)
 	signoff extract -D merged= --to build/extracted signoff/octave_cascade.toml
 	@mkdir -p build/pex

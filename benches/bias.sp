@@ -1,7 +1,7 @@
 Tracking bias driven by the receiver and loaded by the cascade's limit devices
 
 .param vdd=1.2 fin=860e6 vin=0.4
-.param alpha=0.3 csc_side=5.57u
+.param alpha=0.3 csc_side=5.97u
 .param start=10n burst=80n finish=220n
 .param periods={floor(burst*fin)} stop={start + periods/fin}
 .csparam fin_value={fin}

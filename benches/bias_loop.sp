@@ -1,7 +1,7 @@
 Loop gain of the tracking bias's amplifier, and its current with static inputs
 
 .param vdd=1.2 fin=860e6
-.param csc=47.5f
+.param csc=54.4f
 .include ../circuits/octave_bias.sp
 
 * SWITCHED-CAPACITOR LOAD

@@ -32,14 +32,14 @@ xload7 lo7 mid 0 mixer_load
 * 470 and 860 MHz, ss_cold and fs_low at 860 MHz, sf_high at 470 MHz, ss_hot at 860 MHz).
 .options reltol=1e-3
 .tran {1/(150*fin)} {tstop} {tstop-(measured+0.5)/fin} {1/(150*fin)}
-.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.node0) v(xdut.node1) v(xdut.node2) v(xdut.node3) v(xdut.node4) v(xdut.node5) v(xdut.node6) v(xdut.node7)
+.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.xcascade.s4_0) v(xdut.xcascade.s4_1) v(xdut.xcascade.s4_2) v(xdut.xcascade.s4_3) v(xdut.xcascade.s4_4) v(xdut.xcascade.s4_5) v(xdut.xcascade.s4_6) v(xdut.xcascade.s4_7)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata lo.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.node0) v(xdut.node1) v(xdut.node2) v(xdut.node3) v(xdut.node4) v(xdut.node5) v(xdut.node6) v(xdut.node7)
+wrdata lo.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd) v(xdut.xcascade.s4_0) v(xdut.xcascade.s4_1) v(xdut.xcascade.s4_2) v(xdut.xcascade.s4_3) v(xdut.xcascade.s4_4) v(xdut.xcascade.s4_5) v(xdut.xcascade.s4_6) v(xdut.xcascade.s4_7)
 .endc
 
 .end

@@ -24,11 +24,11 @@ xnor2nb phase2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u
 * The fill switch is twice the dump switch, so their channel charges largely cancel.
 xchargea plate_a phase1 x vss sg13_lv_nmos w=3u l=0.13u      ; fills C_sc within the phase at ss, 1.08 V, 860 MHz
 xdumpa plate_a phase2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xcapa plate_a vss cap_cmim w=5.57u l=5.57u                    ; C_sc, 47 fF
+xcapa plate_a vss cap_cmim w=5.97u l=5.97u                    ; C_sc, 54 fF
 xchargeb plate_b phase2 x vss sg13_lv_nmos w=3u l=0.13u
 xdumpb plate_b phase1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xcapb plate_b vss cap_cmim w=5.57u l=5.57u
-xreservoir x vss cap_cmim w=11.7u l=11.7u                    ; four times C_sc
+xcapb plate_b vss cap_cmim w=5.97u l=5.97u
+xreservoir x vss cap_cmim w=12.5u l=12.5u                    ; four times C_sc
 
 * FOLLOWER AND SENSE
 xfollow sense drive x vss sg13_lv_nmos w=16u l=0.13u ng=4     ; weak inversion, low gate voltage

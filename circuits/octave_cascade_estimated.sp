@@ -4,6 +4,7 @@
 .subckt octave_cascade in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 vbn vbp vdd vss
 * Simulation only. The drawn cascade's schematic (octave_cascade.sp) has no wire loads, since LVS refuses
 * them, and its extraction replaces this netlist wherever the layout is simulated.
+xw0 in0 in1 in2 in3 in4 in5 in6 in7 vss octave_node_wires  ; the input bus above the first stage
 xs1 in0 in1 in2 in3 in4 in5 in6 in7
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 vbn vbp vdd vss octave_stage
 xw1 s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 vss octave_node_wires

@@ -6,14 +6,15 @@
 * every device is split into repeated instances to average it.
 
 * FIRST STAGE
-* The switch devices of octave_invl, so the last corrector node carries the same load as every other node.
+* The switch devices of octave_invl (six 0.5 um and six 1 um fingers), so the last corrector node carries the
+* same load as every other node.
 * as/ad/ps/pd are left off: the kit's sg13_lv subcircuits compute them from w and ng when as=0.
-xn1a mid1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn1b mid1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn1c mid1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp1a mid1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp1b mid1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp1c mid1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn1a mid1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xn1b mid1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xn1c mid1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xp1a mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xp1b mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xp1c mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 * SECOND STAGE
 * A light load on the first stage keeps its edge fast and its share of the mismatch small

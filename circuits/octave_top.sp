@@ -22,14 +22,6 @@ xseed4 outn seed4 vdd vss octave_seed
 xseed5 outn seed5 vdd vss octave_seed
 xseed6 outn seed6 vdd vss octave_seed
 xseed7 outp seed7 vdd vss octave_seed
-xwire_seed0 seed0 vss cparasitic c=8f   ; 50 um, equal for all eight
-xwire_seed1 seed1 vss cparasitic c=8f
-xwire_seed2 seed2 vss cparasitic c=8f
-xwire_seed3 seed3 vss cparasitic c=8f
-xwire_seed4 seed4 vss cparasitic c=8f
-xwire_seed5 seed5 vss cparasitic c=8f
-xwire_seed6 seed6 vss cparasitic c=8f
-xwire_seed7 seed7 vss cparasitic c=8f
 
 * TRACKING BIAS
 * The receiver's outputs clock the bias, so the correctors' current follows the input's frequency.

@@ -1,9 +1,13 @@
-"""Fingers of each extracted transistor merged into one multi-finger device."""
+"""Fingers of each extracted transistor merged into one multi-finger device, and the wiring put on the kit's
+capacitance corner."""
 
 import re
 import sys
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$")
+CAPACITOR = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)$")
+# the kit's cparasitic scales wiring by the same parameter, so the extraction follows every cap corner
+WIRING_CORNER = "scale={cap_cpara}"
 SIZE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -32,12 +36,24 @@ def joined(lines):
     return result
 
 
+def cornered(line):
+    """A plain capacitor line with the kit's wiring scale; a capacitor that carries more fails."""
+    match = CAPACITOR.match(line.strip())
+    if not match:
+        raise ValueError(f"cannot read the capacitor line: {line.strip()}")
+    value(match.group(4))
+    return f"{line.strip()} {WIRING_CORNER}"
+
+
 def merge(lines):
     groups = {}
     order = []
     kept = []
     shorted = 0
     for line in joined(lines):
+        if line.strip()[:1] in ("C", "c"):
+            kept.append(cornered(line))
+            continue
         match = DEVICE.match(line.strip())
         if not match:
             if line.strip().startswith("X") and "sg13_" in line:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 OUTPUTS = [f"lo{k}" for k in range(8)]
-NODES = [f"xdut.node{k}" for k in range(8)]  # the last corrector stage, where a bench saves it
+NODES = [f"xdut.xcascade.s4_{k}" for k in range(8)]  # the middle corrector stage, where a bench saves it
 SUPPLY = "i(vdd)"
 MEASURED_PERIODS = 4
 C4_EIGHT = 0.9650  # c4(8), the bias of a sample standard deviation of eight values
@@ -176,10 +176,10 @@ def measure(columns, frequency, vdd):
         "outputs_ok": outputs_ok,
     }
 
-    # swing of the last corrector stage
+    # swing of the middle corrector stage
     saved = [name for name in NODES if name in columns]
     if saved and len(saved) < len(NODES):
-        raise MeasureError(f"the run saves {len(saved)} of the eight last-stage nodes")
+        raise MeasureError(f"the run saves {len(saved)} of the eight middle-stage nodes")
     if saved:
         swings = [np.ptp(columns[name][window]) / vdd for name in NODES]
         figures["node_swing_pct"] = 100 * min(swings)

@@ -36,10 +36,16 @@ def test_shorted_dummies_are_dropped():
     assert not any(line.startswith("Xf") and "vss vss vss vss" in line for line in lines)
 
 
-def test_capacitors_and_ends_pass_through():
+def test_capacitors_follow_the_wiring_corner_and_ends_pass_through():
     lines, _, _, _ = merge((CASES / "fingers.spice").read_text().splitlines(True))
-    assert "C0 a vss 1.5f" in lines and "C1 a mid 0.25f" in lines
+    assert "C0 a vss 1.5f scale={cap_cpara}" in lines and "C1 a mid 0.25f scale={cap_cpara}" in lines
     assert lines[-1] == ".ends"
+
+
+def test_garbled_capacitor_fails():
+    text = (CASES / "fingers.spice").read_text().replace("C1 a mid 0.25f", "C1 a mid 0.25f tc1=1e-3")
+    with pytest.raises(ValueError):
+        merge(text.splitlines(True))
 
 
 def test_fingers_of_other_widths_stay_apart():

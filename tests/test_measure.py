@@ -153,13 +153,13 @@ def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert math.isclose(values["phase_error_deg"], 1.75, abs_tol=1e-3)
 
 
-# LAST-STAGE SWING
+# MIDDLE-STAGE SWING
 
 def with_nodes(case, tmp_path, scale, drop=None):
-    """The case's wrdata text with eight last-stage nodes, node k a copy of lo k scaled by scale[k]."""
+    """The case's wrdata text with eight middle-stage nodes, node k a copy of lo k scaled by scale[k]."""
     lines = render(case).strip().split("\n")
     rows = [line.split() for line in lines[1:]]
-    names = [f"v(xdut.node{k})" for k in range(8) if k != drop]
+    names = [f"v(xdut.xcascade.s4_{k})" for k in range(8) if k != drop]
     header = lines[0] + " " + " ".join(names)
     body = []
     for row in rows:
