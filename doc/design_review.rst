@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reading, a second reading later added two cases, and a review of the
-first circuit added R-01 to R-15. This table keeps each finding with its failing case, its severity, what was
+first circuit added R-01 to R-15, and a review of the drawn cascade R-16 to R-21 (R-16, R-19 and R-21 are
+taken up here, R-17, R-18 and R-20 not yet). This table keeps each finding with its failing case, its severity, what was
 done and what covers it. Figures are schematic.
 
 .. list-table::
@@ -134,6 +135,35 @@ done and what covers it. Figures are schematic.
      - moderate
      - Every bench starts the bias from zero and waits as long as the bias bench reads over the corners (47 ns at 860 MHz, 60 ns at 470 MHz, since the drawn cascade loads the rails more); runs that waited 20 or 30 ns read 21.6 and 3.4 degrees at sf_low, 470 MHz. The ring trio is one device pair on one limit pair.
      - Row bias_startup, and the CI time in the README.
+
+   * - R-16
+     - The extracted wiring followed no capacitance corner while C_sc, a MIM, did, so the ss corners ran with
+       C_sc 10 % high against the wiring. With the wiring at 1.1, ss_cold at 860 MHz read 10.0 degrees.
+     - serious
+     - make pex scales every extracted wiring capacitor by cap_cpara, and three own corners put the MIM and the
+       wiring at opposite ends (ss_cold_mimlow and ss_hot_mimlow at 1.08 V, ff_cold_mimhigh at 1.32 V). C_sc goes
+       from 47 to 54 fF (bias power 0.959 mW at tt, 860 MHz). The window at those corners is recorded below;
+       with the alike seeds it does not hold at both ends.
+     - Every row without its own corner list runs at the three crossing corners (phase_corners, hr3_corners,
+       hr5_corners, duty_corners, function_corners and the bias rows), and middle_stage_swing_low_supply at the
+       two at 1.08 V.
+   * - R-19
+     - The drivers' first stage was octave_invl's old switch, so the seventh stage was lighter than the
+       others and last_stage_swing measured the fastest stage. The seeds carried 8 fF of top-level wire on top
+       of the extracted input bus.
+     - moderate
+     - octave_drv's first stage takes octave_invl's switch devices (six 0.5 um and six 1 um fingers). The lo
+       bench judges the swing of the fourth stage (row middle_stage_swing_low_supply), and the top-level seed
+       wires are gone; the simulation-only estimated cascade carries the input bus instead.
+     - Row middle_stage_swing_low_supply at ss_hot, ss_cold, sf_low, fs_low, ss_cold_mimlow and
+       ss_hot_mimlow.
+   * - R-21
+     - The alike seeds start nodes up to 45 degrees off, which a stage corrects only near its window's centre.
+     - serious
+     - Not fixed yet. A first tracked seed (ramps of one bias unit into MIMs, a tracked sense stage) improved
+       the fast end but failed the slow one (doc/failures.rst, Capacitor corners and seeds). The alike seeds
+       stay, and the current was set between the ends that they allow.
+     - Pending (signoff/pending, tracked_seeds); the window's record below.
 
 Limits and start-up
 -------------------
@@ -309,3 +339,29 @@ extracted and the estimated netlist alike, so cascade_selection is pending with 
 Drawn cascade).
 The failure notes (Drawn cascade) give the earlier extractions and the resizing attempts.
 
+
+Capacitor corners and the window
+--------------------------------
+
+make pex now scales the extracted wiring by cap_cpara, and three own corners put the MIM and the wiring at
+opposite ends of the kit's cap corner (ss_cold_mimlow and ss_hot_mimlow: ss, 1.08 V, -20 and 85 C, MIM at bcs,
+wiring at 1.1; ff_cold_mimhigh: ff, 1.32 V, -20 C, MIM at wcs, wiring at 0.9). The window was measured on the
+whole IP with the extracted cascade at 0.2 Vpp, scaling the stage's limit current by s in scratch copies
+(design failures, Capacitor corners and seeds):
+
+- Ideal seeds at their targets: the slow crossing (ss_cold_mimlow, 860 MHz) fails at s 1.0 (106 degrees) and
+  holds from s 1.15 (1.14 degrees; 0.39 at s 1.3). They bound only the slow end, since a seed already in place
+  needs no correction at the fast end (0.14 to 0.29 degrees at ff_cold_mimhigh, 470 MHz, s 1.3 to 2.0).
+- The alike seeds: the slow crossing needs s of about 1.3 (ss_cold_mimlow 34.97 degrees at s 1.15, 1.69 at
+  1.3), while the fast crossing and sf_high at 470 MHz need less than 1.15 (ff_cold_mimhigh 4.75 at s 1.15,
+  10.02 at 1.3; sf_high 2.72 and 6.76). No current holds both, as R-21 found.
+- The first tracked seeds moved the fast end (ff_cold_mimhigh 2.32 degrees at s 1.15) but failed the slow one
+  (no operating point at ss_cold, 7.90 degrees at ss_hot, 860 MHz).
+
+Design point: C_sc from 47 to 54 fF, 1.15 times the current. With the wiring on its corner the locked ss
+corners need more current than the landed design had (ss_cold, 860 MHz read 10.0 degrees at s 1.0), and
+sf_high at 470 MHz allows little more (6.76 degrees at s 1.3), so this is the current at which the eight
+corners of the set hold with the alike seeds. The bias power stays under its row (0.959 mW at tt, 860 MHz),
+so the current comes from C_sc, not from the mirror ratio. Its figures are in the README (signoff run of
+signoff/octave.toml). The crossing corners miss the phase, harmonic, duty and function rows there and stand
+in signoff/pending until the seeds track.

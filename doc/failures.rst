@@ -363,6 +363,101 @@ degrees away then count twice. Fix: octave_node_wires is 15 fF to ground, the va
 cascade reads as the extracted one at ss_hot, 860 MHz, 0.2 Vpp (2.33 degrees; 14 fF reads 1.76, 16 fF 3.16,
 12 fF 1.22).
 
+Capacitor corners and seeds
+---------------------------
+
+Figures in this section are whole-IP runs of the lo bench on the drawn cascade, extracted and merged by
+make pex with its wiring scaled by cap_cpara, from scratch ``signoff sim`` runs at 0.2 Vpp (one run each).
+Where the current is scaled, the limit widths of octave_invl, octave_invr and octave_invc were scaled in a
+scratch copy of the schematic and of the extraction alike.
+
+**The extraction ignored the capacitance corner.** Magic writes its wiring as plain capacitors, which no
+corner moves, while cap_cmim and the kit's cparasitic follow cap_carea and cap_cpara. The stage's speed
+against the period is C_sc, a MIM, over the node's wiring, so at the ss corners (both at wcs) the landed
+design ran with C_sc 10 % high against its wiring. Fix: make pex writes every wiring capacitor with
+``scale={cap_cpara}``. Three corners of signoff/octave.toml put the MIM and the wiring at opposite ends
+(ss_cold_mimlow, ss_hot_mimlow and ff_cold_mimhigh). The design as landed then read 137.9 degrees with no
+output in order at ss_cold_mimlow, 860 MHz and 1.58 degrees at ff_cold_mimhigh, 470 MHz.
+
+**Seeds at their targets open the slow end.** With ideal pulses at the eight targets in place of the seeds
+(60 ps edges), max \|phi_k\| against the stage's current scale s:
+
+=====================================  ========  ========  ========  ========  ========  ========
+Point                                   s 1.0     s 1.15    s 1.3     s 1.5     s 1.7     s 2.0
+=====================================  ========  ========  ========  ========  ========  ========
+ss_cold_mimlow, 860 MHz                 106.3     1.14      0.39      not run   not run   not run
+ss_hot_mimlow, 860 MHz                  not run   0.35      0.36      not run   not run   not run
+ff_cold_mimhigh, 470 MHz                not run   not run   0.29      0.26      0.22      0.14
+=====================================  ========  ========  ========  ========  ========  ========
+
+Seeds at their targets leave the fast end nothing to correct, so these runs bound only the slow end.
+
+**The alike seeds hold no current at both crossings.** With the seeds as built:
+
+=====================================  ========  ========
+Point                                   s 1.15    s 1.3
+=====================================  ========  ========
+ss_cold, 860 MHz                        1.29      0.72
+ss_hot, 860 MHz                         not run   0.93
+ss_cold_mimlow, 860 MHz                 34.97     1.69
+ff_cold, 470 MHz                        not run   2.80
+sf_high, 470 MHz                        2.72      6.76
+ff_cold_mimhigh, 470 MHz                4.75      10.02
+=====================================  ========  ========
+
+The slow crossing needs about 1.3 times the current, the fast one and sf_high at 470 MHz less than 1.15
+times. This is the window that tracked seed steps are meant to widen.
+
+**First tracked seeds.** Each seed had a first inverter, three delay cells of two opposite ramps (one bias
+unit into a cap_cmim of 2.35 or 5.2 fF, the larger in the cells that step), a sense device against half a
+bias unit, finishers that short the limits once the crossing is sensed, a keeper on each sense node, and an
+output inverter. The two opposite ramps take the sense threshold out of the step. On a seed bench with the
+real octave_bias the worst step error over the eleven corners was 15.0 % (ss_hot and ss_cold, 860 MHz,
+rising edges long) and 10.3 to 10.8 % at ff_cold and ff_cold_mimhigh, 470 MHz (short), against the 10 % aimed
+at, for 1.6 mW in eight seeds. Without the keepers the worst was 12.3 %, but the whole IP found no operating
+point. Earlier forms of the cell read worse: a plain squaring inverter after each ramp gave steps 29 % long
+at ss_cold, 860 MHz, because the lv inverter trips near 0.6 V at ss and 1.08 V and switches slowly there,
+and 0.3 um switches left the limits in their knee (12 % less current at ss_cold). In the whole IP:
+
+=====================================  ====================  ====================
+Point                                   s 1.15                s 1.3
+=====================================  ====================  ====================
+ss_cold, 860 MHz                        no operating point    no operating point
+ss_hot, 860 MHz                         7.90 (duty 28 to 75)  lo3 without an edge
+ss_hot_mimlow, 860 MHz                  not run               10.12 (duty 35 to 65)
+ff_cold, 470 MHz                        0.51                  1.65
+sf_high, 470 MHz                        2.04                  4.38
+fs_high, 470 MHz                        not run               0.94
+ff_cold_mimhigh, 470 MHz                2.32                  4.01
+=====================================  ====================  ====================
+
+The fast end improves, and the slow end fails. Causes, from the seeds saved in these runs:
+
+- A seed's chain delay is over a period, and the rails still drift by about 1 mV/ns at the end of the lo
+  bench's 47 ns of settling, the nmos and pmos unit currents moving apart. The seeds with larger steps move
+  most and their duty bends (the step-3 seed read 40 to 44 % at ss_hot_mimlow). With 40 ns more settling
+  ss_hot_mimlow read 1.15 degrees at s 1.3.
+- Steps read about 8 % short on both edges at ff_cold_mimhigh, 470 MHz and up to 12 % long on rising edges at
+  ss, 860 MHz. The sense device needs an overdrive past its threshold that scales with the thermal voltage,
+  not with vdd, and the MIMs were set at tt with that share included.
+- The sense nodes hang on the keeper alone while the bias is off, and at ss_cold the operating point failed.
+- Cross-coupled inverters between seeds k and k+4, as large as the seeds' output stage, left ss_hot_mimlow at
+  12.7 degrees.
+
+A second round on the seed bench alone found why the rising steps run long at ss, 860 MHz. The sense node's
+slow edge (half a bias unit into about 3 fF) gives the sense 0.5 to 0.7 V of hysteresis, so a rising ramp
+is sensed only near 0.9 V, where the pmos limit and its switch are in triode (vbp at 0.26 V) and the slope
+falls from 5 to 1.3 V/ns. The ramps of the larger capacitors also do not reset within the half-period, so
+falling steps come out short and the shortfall grows from cell to cell. Two pmos in series on each sense
+node, gated by the next stage's input and by the previous sense node, finish the slow edge without moving
+its crossing. With them and larger stepping MIMs (5.3 and 5.4 fF) 20 of the 22 points read within 10 %, but
+ss_cold and ss_hot_mimlow at 860 MHz read 12.3 and 15.7 %, for 1.76 mW in eight seeds. Other sense stages
+(wider nmos, a pmos sense, an inverter) stopped the seeds at ss_hot, 860 MHz, where the chain runs out of
+time. Not tried yet: faster resets that add no ramp capacitance, and a smaller base MIM.
+
+Not kept: the alike seeds stay until a tracked seed holds its steps at every corner, settles with the bias
+and starts from no bias (signoff/pending, tracked_seeds).
+
 Output driver
 -------------
 

@@ -16,8 +16,9 @@ lo_in --> octave_rx --outp/outn--+--> 8 x octave_seed --> octave_cascade --> 8 x
 Each corrector stage drives its eight nodes through current-limited inverters (octave_invl from the previous
 stage, a ring inverter octave_invr from node i+3 and a complement inverter octave_invc from node i+4). A stage
 corrects well only while its own speed matches the input's period, so octave_bias, clocked by the receiver's
-outputs, sets their current to 2 alpha C_sc vdd f with two switched 47 fF cap_cmim, and the stage's delay
-follows the period over the band and the corners.
+outputs, sets their current to 2 alpha C_sc vdd f with two switched 54 fF cap_cmim, and the stage's delay
+follows the period over the band and the corners. The eight seeds are alike two-inverter chains, each on the
+polarity nearest its target; seeds with tracked steps are not built yet.
 
 The cascade is drawn (below), and the whole IP's rows run on its extraction. There is no behavioural model
 yet. signoff/pending lists every open row with its figure and reason, and every part not built yet.
@@ -25,64 +26,81 @@ yet. signoff/pending lists every open row with its figure and reason, and every 
 ## Results
 
 Figures at tt, 1.2 V, 27 C, 0.4 Vpp from 50 ohm, each output loading one mixer switch gate through a 200 um
-wire, with the drawn cascade extracted (make pex) and the receiver, seeds, bias and drivers on the
-schematic. They come from the lo bench in `signoff run signoff/octave.toml` in .ci/run of commit 6fb5dc3 (the same bench as
-`make typ`).
+wire, with the drawn cascade extracted (make pex, its wiring on the kit's capacitance corner) and the
+receiver, seeds, bias and drivers on the schematic. They come from the lo bench in `signoff run
+signoff/octave.toml` on commit 7a945ee (the same bench as `make typ`).
 
 | Figure | 470 MHz | 860 MHz | Limit |
 |---|---|---|---|
-| Max \|phi_k\| | 0.31 deg | 0.36 deg | 1.5 deg |
-| HR3 of the 1:sqrt2:1 sum | 52.9 dB | 55.1 dB | 28 dB (every corner), 40 dB stretch |
-| HR5 of the 1:sqrt2:1 sum | 52.9 dB | 55.1 dB | 28 dB (every corner), 40 dB stretch |
-| Duty cycle, eight outputs | 49.56 to 49.81 % | 49.84 to 50.09 % | 47 to 53 % |
-| Supply power, drivers included | 4.44 mW | 7.70 mW | 20 mW at 860 MHz |
+| Max \|phi_k\| | 1.15 deg | 0.31 deg | 1.5 deg |
+| HR3 of the 1:sqrt2:1 sum | 44.0 dB | 58.8 dB | 28 dB (every corner), 40 dB stretch |
+| HR5 of the 1:sqrt2:1 sum | 44.1 dB | 58.8 dB | 28 dB (every corner), 40 dB stretch |
+| Duty cycle, eight outputs | 49.49 to 50.21 % | 49.93 to 50.26 % | 47 to 53 % |
+| Supply power, drivers included | 4.55 mW | 7.86 mW | 20 mW at 860 MHz |
 | Outputs rail to rail and in order | 8 | 8 | 8 |
 
-Over the eight corners, 470 and 860 MHz, 0.2 and 1.0 Vpp (same run, extracted cascade):
+Over the eight corners of the set, 470 and 860 MHz, 0.2 and 1.0 Vpp (same run, extracted cascade):
 
 | Row | Worst figure | Where | Limit |
 |---|---|---|---|
-| Max \|phi_k\| (phase_corners) | 2.29 deg | ss_hot and ss_cold, 860 MHz, 0.2 Vpp | 3 deg |
-| HR3 (hr3_corners) | 46.5 dB | ss_cold, 860 MHz, 0.2 Vpp | 28 dB |
-| HR5 (hr5_corners) | 44.8 dB | ss_cold, 860 MHz, 0.2 Vpp | 28 dB |
-| Duty cycle (duty_corners) | 48.75 to 52.00 % | fs_low, 470 MHz and ss_cold, 860 MHz, 0.2 Vpp | 47 to 53 % |
+| Max \|phi_k\| (phase_corners) | 2.57 deg | sf_high, 470 MHz, 0.2 Vpp | 3 deg |
+| HR3 (hr3_corners) | 40.5 dB | sf_high, 470 MHz, 1.0 Vpp | 28 dB |
+| HR5 (hr5_corners) | 39.8 dB | sf_high, 470 MHz, 0.2 Vpp | 28 dB |
+| Duty cycle (duty_corners) | 49.06 to 51.77 % | fs_high, 470 MHz and ss_cold, 860 MHz, 0.2 Vpp | 47 to 53 % |
 | Outputs in place (function_corners) | 8 at every point | | 8 |
-| Seventh stage's smallest node swing at 1.08 V | 94.8 % of vdd | ss_hot, 860 MHz, 0.2 Vpp | 90 % |
-| Sigma of phi_k, 20 mismatch samples (phase_sigma) | 1.12 deg | tt, 860 MHz, 0.4 Vpp | 1.5 deg, 1.0 deg stretch (missed) |
+| Fourth stage's smallest node swing at 1.08 V | 94.4 % of vdd | ss_hot, 860 MHz, 0.2 Vpp | 90 % |
+| Sigma of phi_k, 20 mismatch samples (phase_sigma) | 0.98 deg | tt, 860 MHz, 0.4 Vpp | 1.5 deg, 1.0 deg stretch |
+| HR3 and HR5 over the same 20 samples | 40.3 and 40.5 dB worst, 46.1 and 46.2 dB mean | tt, 860 MHz, 0.4 Vpp | none yet |
 
-The eight corners are the four of the locked limits (tt; ss_hot, ss at 1.08 V and 85 C; ss_cold, ss at
-1.08 V and -20 C; ff_cold, ff at 1.32 V and -20 C) and four skewed ones that signoff/octave.toml adds (sf_low
-and fs_low at 1.08 V and 85 C, sf_high and fs_high at 1.32 V and -20 C).
-Six crossings of the specification's ranges beyond that set (rppd and cap_cmim at their own slow and fast
-corners against the transistors', and fast and hot at low supply) were run once outside CI on the stage as
-first sized and the schematic cascade, where every locked row held (worst phase error 2.66 degrees); they
-have not been run on the drawn cascade. doc/design_review.rst (Limits and start-up) gives the figures.
+At the three crossing corners, where the MIM and the wiring sit at opposite ends of the kit's cap corner,
+the alike seeds do not hold (same run):
 
-Block figures (same run, schematic, over the corners each row names):
+| Corner | 470 MHz | 860 MHz |
+|---|---|---|
+| ss_cold_mimlow | 0.48 deg, 8 outputs | no rising edge on lo0 at 0.2 and 1.0 Vpp |
+| ss_hot_mimlow | 0.36 to 0.55 deg, 8 outputs | 34.0 deg with 2 outputs in place (0.2 Vpp), 40.8 deg with none (1.0 Vpp) |
+| ff_cold_mimhigh | 4.31 deg, HR3 31.8 dB (0.2 Vpp), 3.78 deg (1.0 Vpp) | 2.20 deg |
+
+The eleven corners are the four of the locked limits (tt; ss_hot, ss at 1.08 V and 85 C; ss_cold, ss at
+1.08 V and -20 C; ff_cold, ff at 1.32 V and -20 C), four skewed ones (sf_low and fs_low at 1.08 V and 85 C,
+sf_high and fs_high at 1.32 V and -20 C) and the three crossings (ss_cold_mimlow and ss_hot_mimlow, ss at
+1.08 V with the MIM at bcs and the wiring at 1.1; ff_cold_mimhigh, ff at 1.32 V and -20 C with the MIM at wcs
+and the wiring at 0.9), all in signoff/octave.toml. The slow crossing needs about 1.3 times the landed current
+and the fast one less than 1.15 times with seeds as alike as these, so they wait for seeds with tracked steps
+(doc/design_review.rst, Capacitor corners and the window).
+Six crossings of rppd and cap_cmim against the transistors' corners, and fast and hot at low supply, were
+run once outside CI on the stage as first sized and the schematic cascade, where every locked row held
+(worst phase error 2.66 degrees); they have not been run on the drawn cascade. doc/design_review.rst (Limits
+and start-up) gives the figures.
+
+Block figures (schematic, over the corners each row names). The receiver and stage_power figures come from
+the same run; the bias, bias_loop and stage_transfer rows were run again with `signoff sim` on commit 7a945ee
+at every corner their rows name, after bias_loop's load took the new C_sc:
 
 | Block figure | Value | Bench |
 |---|---|---|
-| Receiver loop phase margin | 77.1 to 82.4 deg | rx_loop, eight corners |
-| Receiver start-up after 90 % of supply | 0 to 26.3 ns | rx_startup, eight corners |
-| Bias unit current against 2 alpha C_sc vdd f | -5.7 to +6.7 % (limit 10 %) | bias, eight corners, 470 and 860 MHz |
-| Ripple on a limited unit current | at most 0.56 % peak to peak (limit 2 %) | bias, eight corners |
-| Bias settling from the input's start | 23.1 to 56.7 ns (limit 60 ns) | bias, eight corners |
-| Bias current with the receiver at rest | at most 0.017 uA a unit (limit 0.05 uA) | bias, eight corners |
-| Bias current with ck and ckb static and equal | at most 0.0053 uA a unit (limit 0.05 uA) | bias_loop, eight corners |
-| Bias amplifier phase margin | 66.6 to 79.4 deg (limit 60 deg) | bias_loop, eight corners |
-| Bias supply power at 860 MHz | 0.86 mW (limit 1 mW) | bias, tt |
-| One corrector stage at 860 MHz | 0.557 mA (limit 1.19 mA) | stage_power, tt |
-| Error decay across one stage, typical | 0.27 to 0.51 (limit 0.55) | stage_transfer, tt, four patterns |
-| Error decay across one stage, window's ends | 0.21 to 0.52 (limit 0.65) | stage_transfer, ss_hot, ss_cold, ff_cold |
-| Third stage's smallest node swing at 1.08 V | 88.8 % of vdd (limit 90 %, missed at ss_hot, 860 MHz) | stage_transfer, four 1.08 V corners |
+| Receiver loop phase margin | 75.6 to 83.5 deg | rx_loop, eleven corners |
+| Receiver start-up after 90 % of supply | 0 to 26.3 ns | rx_startup, eleven corners |
+| Bias unit current against 2 alpha C_sc vdd f | -7.8 to +6.2 % (limit 10 %) | bias, eleven corners, 470 and 860 MHz |
+| Ripple on a limited unit current | at most 0.58 % peak to peak (limit 2 %) | bias, eleven corners |
+| Bias settling from the input's start | 21.3 to 54.0 ns (limit 60 ns) | bias, eleven corners |
+| Bias current with the receiver at rest | at most 0.017 uA a unit (limit 0.05 uA) | bias, eleven corners |
+| Bias current with ck and ckb static and equal | at most 0.0053 uA a unit (limit 0.05 uA) | bias_loop, eleven corners |
+| Bias amplifier phase margin | 64.0 to 80.0 deg (limit 60 deg) | bias_loop, eleven corners |
+| Bias supply power at 860 MHz | 0.959 mW (limit 1 mW) | bias, tt |
+| One corrector stage at 860 MHz | 0.551 mA (limit 1.19 mA) | stage_power, tt |
+| Error decay across one stage, typical | 0.32 to 0.49 (limit 0.55) | stage_transfer, tt, four patterns |
+| Error decay across one stage, window's ends | 0.29 to 0.48 (limit 0.65; ff_cold, 860 MHz, patterns 1 to 3 from the CI run only) | stage_transfer, ss_hot, ss_cold, ff_cold |
+| Third stage's smallest node swing at 1.08 V | 92.1 % of vdd (limit 90 %) | stage_transfer, four 1.08 V corners |
 | Node edges after the input and bias clock stop | 0 (limit 0) | stage_transfer, tt, ss_cold, ff_cold |
-| Cascade alone from three seeds, outputs in place | 8 from the plan's and the alternating seed, static from the leading one (missed) | cascade_select, tt, 470 and 860 MHz, extracted |
-| Cascade alone, max \|phi_k\| | 0.27 to 0.33 deg from the two seeds that select (design target 0.5 deg) | cascade_select, tt, extracted |
+| Cascade alone from three seeds, outputs in place | 8 from every seed | cascade_select, tt, 470 and 860 MHz, extracted |
+| Cascade alone, max \|phi_k\| | 0.28 to 0.79 deg (design target 0.5 deg, missed at 470 MHz) | cascade_select, tt, extracted |
 
 The stage benches run the schematic stage with an estimated wire of 15 fF a node. Open rows (signoff/pending
-gives each with its reason): cascade_selection and cascade_selection_phase from the seed with leading
-content, stage_swing_low_supply at ss_hot, 860 MHz, phase_sigma_stretch, and model_agreement, which has no
-figure until the model is built. Every row of the locked limits that has a bench is met.
+gives each with its reason): phase_corners, hr3_corners, hr5_corners, duty_corners, function_corners and
+middle_stage_swing_low_supply at the crossing corners only, cascade_selection_phase at 470 MHz, and
+model_agreement, which has no figure until the model is built. Every locked row that has a bench is met at
+the eight corners of the set.
 
 Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
 lagging order with all eight outputs in place at ss_hot and ff_cold, 470 and 860 MHz (lo_startup, run once
