@@ -363,5 +363,5 @@ corners need more current than the landed design had (ss_cold, 860 MHz read 10.0
 sf_high at 470 MHz allows little more (6.76 degrees at s 1.3), so this is the current at which the eight
 corners of the set hold with the alike seeds. The bias power stays under its row (0.959 mW at tt, 860 MHz),
 so the current comes from C_sc, not from the mirror ratio. Its figures are in the README (signoff run of
-signoff/octave.toml). The crossing corners miss the phase, harmonic, duty and function rows there and stand
+signoff/octave.toml in .ci/run of commit 05691f7). The crossing corners miss the phase, harmonic, duty and function rows there and stand
 in signoff/pending until the seeds track.

@@ -28,7 +28,8 @@ yet. signoff/pending lists every open row with its figure and reason, and every 
 Figures at tt, 1.2 V, 27 C, 0.4 Vpp from 50 ohm, each output loading one mixer switch gate through a 200 um
 wire, with the drawn cascade extracted (make pex, its wiring on the kit's capacitance corner) and the
 receiver, seeds, bias and drivers on the schematic. They come from the lo bench in `signoff run
-signoff/octave.toml` on commit 7a945ee (the same bench as `make typ`).
+signoff/octave.toml` in .ci/run of a clean clone of commit 05691f7, whose circuits are those of 7a945ee (the
+same bench as `make typ`).
 
 | Figure | 470 MHz | 860 MHz | Limit |
 |---|---|---|---|
@@ -73,9 +74,8 @@ run once outside CI on the stage as first sized and the schematic cascade, where
 (worst phase error 2.66 degrees); they have not been run on the drawn cascade. doc/design_review.rst (Limits
 and start-up) gives the figures.
 
-Block figures (schematic, over the corners each row names). The receiver and stage_power figures come from
-the same run; the bias, bias_loop and stage_transfer rows were run again with `signoff sim` on commit 7a945ee
-at every corner their rows name, after bias_loop's load took the new C_sc:
+Block figures (schematic, over the corners each row names), from the same benches in .ci/run of a clean clone
+of commit 05691f7, which runs the tree of 7a945ee:
 
 | Block figure | Value | Bench |
 |---|---|---|
@@ -90,7 +90,7 @@ at every corner their rows name, after bias_loop's load took the new C_sc:
 | Bias supply power at 860 MHz | 0.959 mW (limit 1 mW) | bias, tt |
 | One corrector stage at 860 MHz | 0.551 mA (limit 1.19 mA) | stage_power, tt |
 | Error decay across one stage, typical | 0.32 to 0.49 (limit 0.55) | stage_transfer, tt, four patterns |
-| Error decay across one stage, window's ends | 0.29 to 0.48 (limit 0.65; ff_cold, 860 MHz, patterns 1 to 3 from the CI run only) | stage_transfer, ss_hot, ss_cold, ff_cold |
+| Error decay across one stage, window's ends | 0.29 to 0.48 (limit 0.65) | stage_transfer, ss_hot, ss_cold, ff_cold |
 | Third stage's smallest node swing at 1.08 V | 92.1 % of vdd (limit 90 %) | stage_transfer, four 1.08 V corners |
 | Node edges after the input and bias clock stop | 0 (limit 0) | stage_transfer, tt, ss_cold, ff_cold |
 | Cascade alone from three seeds, outputs in place | 8 from every seed | cascade_select, tt, 470 and 860 MHz, extracted |
@@ -151,11 +151,11 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
     make check    # the measurement tests and every sign-off configuration, as CI does
 
 `make corners` prints max phase error, HR3, HR5, duty cycle and supply current at every corner, and
-`make mc` runs the mismatch samples at 860 MHz. `make check` took 62 minutes (3741 s, of which the spec
-check of signoff/octave.toml took 2896 s, its fault 487 s and the spec check of signoff/octave_cascade.toml
-336 s) in .ci/run on a clean clone of commit 6fb5dc3 on 8 cores, which two lo_startup runs shared for its
-first 33 minutes. That is over the 45 minutes aimed at; the extracted lo runs and the 20 mismatch samples on
-the extraction take most of it. model, sweep and datasheet are not built yet and say so.
+`make mc` runs the mismatch samples at 860 MHz. `make check` took 55 minutes (3280 s, of which the spec
+check of signoff/octave.toml took 2515 s, its fault 461 s and the spec check of signoff/octave_cascade.toml
+285 s) in .ci/run on a clean clone of commit 05691f7 with an empty HOME on 8 cores. That is over the 45
+minutes aimed at; the 44 extracted lo runs over the eleven corners and the 20 mismatch samples on the
+extraction take most of it. rx_gain, seed_drv and lo_startup have no row, so signoff does not run them. model, sweep and datasheet are not built yet and say so.
 
 The project needs these tools on PATH: ngspice (45), Magic (8.3) with the kit's Magic set-up, `signoff`, the
 project's sign-off tool, and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/octave.toml` judges every
