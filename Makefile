@@ -17,6 +17,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "openvaf (OpenVAF) is not on PATH: the model's Verilog-A cells need it"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH: the project needs the signoff sign-off tool"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@touch $@
@@ -72,13 +73,17 @@ pex: setup $(LAYOUT_GDS)
 	@mkdir -p build/pex
 	$(PYTHON) -m octave.fingers build/extracted/octave_cascade.spice build/pex/octave_cascade.spice
 
-# NOT BUILT YET
+# MODEL AND RECORDS
 
-model:
-	@echo "make model: the Verilog-A model is not built yet (signoff/pending, key model)"; exit 1
+CORNER ?= tt
 
-sweep:
-	@echo "make sweep: the model sweep is not built yet (signoff/pending, key sweep)"; exit 1
+# The model bench compiles the Verilog-A cells, fits them at CORNER, and runs the transistor IP and the model at
+# 860 MHz (both printed, with their agreement).
+model: setup pex
+	$(SIM) model --corner $(CORNER) --samples 0 --at fin=860e6 --at vin=$(VIN) --out build/model_bench
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (signoff/pending, key datasheet)"; exit 1
+sweep: setup pex
+	$(PYTHON) -m octave.sweep
+
+datasheet: setup
+	$(PYTHON) -m octave.datasheet

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design by reading, a second reading later added two cases, and a review of the
 first circuit added R-01 to R-15, and a review of the drawn cascade R-16 to R-21 (R-16, R-19 and R-21 are
-taken up here, R-17, R-18 and R-20 not yet). This table keeps each finding with its failing case, its severity, what was
-done and what covers it. Figures are schematic.
+taken up here, R-20 in part, R-17 and R-18 not yet). This table keeps each finding with its failing case, its
+severity, what was done and what covers it. Figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -48,11 +48,12 @@ done and what covers it. Figures are schematic.
    * - Second reading, case 1
      - Once the cascade is drawn, the whole-IP rows would run on a schematic cascade with no wire loads.
      - serious
-     - Not built yet. The drawn cascade and its configuration stand in the pending list (key layout), whose
-       text carries the rule: every row specified as extracted runs in the lo bench with the extracted
-       cascade put back, and the schematic mismatch row keeps the estimated node wires in a
-       simulation-only netlist outside LVS.
-     - Pending, key layout.
+     - The cascade is drawn, and signoff/octave.toml names its extraction (make pex, fingers merged, wiring
+       on the capacitance corner) as octave_cascade, so every bench that instantiates the cascade (lo,
+       cascade_select, lo_startup and the model bench's transistor run) runs on the drawn cascade. The
+       schematic cascade keeps its estimated node wires in octave_cascade_estimated.sp, outside LVS.
+     - signoff/octave_cascade.toml (DRC, LVS, extraction and cascade_outputs on the extraction) and every lo
+       row of signoff/octave.toml.
    * - Second reading, case 2
      - No corner skews nmos against pmos, although the duty budget rests on that skew.
      - moderate
@@ -147,6 +148,19 @@ done and what covers it. Figures are schematic.
      - Every row without its own corner list runs at the three crossing corners (phase_corners, hr3_corners,
        hr5_corners, duty_corners, function_corners and the bias rows), and middle_stage_swing_low_supply at the
        two at 1.08 V.
+   * - R-17
+     - The stop detector empties the rails only when both phases stay off, while a receiver at rest holds one
+       phase on (16 of 16 mismatch samples at tt), so the units still carried 11.3 and 21.8 uA 5 ns after such
+       a stop at ss_cold, 860 MHz.
+     - serious
+     - Not taken up yet. The planned fix stops the bias when either phase holds still past its timeout.
+     - Nothing yet. stage_stopped and bias_no_input run with both phases off only.
+   * - R-18
+     - stage_stopped counts edges 24 to 30 ns after the input stops, so a run-on of 15 to 25 ns passes.
+     - serious
+     - Not taken up yet. The planned fix stops the input after the bias has settled and counts from the last
+       input edge plus three stage delays.
+     - Nothing yet.
    * - R-19
      - The drivers' first stage was octave_invl's old switch, so the seventh stage was lighter than the
        others and last_stage_swing measured the fastest stage. The seeds carried 8 fF of top-level wire on top
@@ -157,6 +171,13 @@ done and what covers it. Figures are schematic.
        wires are gone; the simulation-only estimated cascade carries the input bus instead.
      - Row middle_stage_swing_low_supply at ss_hot, ss_cold, sf_low, fs_low, ss_cold_mimlow and
        ss_hot_mimlow.
+   * - R-20
+     - lo_startup ran in CI with no row, and rx_gain and seed_drv had none either, so a start in a wrong or
+       static sequence passed. CI took 62 minutes against 45.
+     - moderate
+     - Partly taken up. signoff no longer runs lo_startup, rx_gain and seed_drv, since they have no row. Their
+       rows are not built yet.
+     - Nothing yet. The CI time is in the README.
    * - R-21
      - The alike seeds start nodes up to 45 degrees off, which a stage corrects only near its window's centre.
      - serious

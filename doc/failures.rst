@@ -458,6 +458,52 @@ time. Not tried yet: faster resets that add no ramp capacitance, and a smaller b
 Not kept: the alike seeds stay until a tracked seed holds its steps at every corner, settles with the bias
 and starts from no bias (signoff/pending, tracked_seeds).
 
+Behavioural model
+-----------------
+
+The model bench fits the Verilog-A cells at its own corner and runs the model IP and the transistor IP (drawn
+cascade extracted) side by side. Figures are ``signoff sim`` runs of the model bench, one run each, and
+agreement is the difference of the two max \|phi_k\|.
+
+=========================  ===========================  ===========================  ===========================
+Point                      First fit                    Stage bench, one lag         Stage bench, three shifts
+=========================  ===========================  ===========================  ===========================
+tt, 860 MHz, 0.4 Vpp       0.028 (0.282 against 0.310)  0.050 (0.359 against 0.310)  0.110 (0.420 against 0.310)
+tt, 470 MHz, 0.4 Vpp       0.94                         0.608 (0.539 against 1.147)  0.642 (0.505 against 1.147)
+sf_high, 470 MHz, 0.2 Vpp  not run (2.36 at 0.4 Vpp)    1.124 (1.449 against 2.573)  1.124 (1.449 against 2.573)
+=========================  ===========================  ===========================  ===========================
+
+**First fit.** Each cell's DC transfer and output curves, and its capacitances, at 860 MHz's unit current.
+The model's nodes switched slower than the transistors' and the cascade corrected too well, about 0.3 of an
+error passed on per stage against 0.45 to 0.7, so the 470 MHz error came out small. The 1.08 V corners lost
+the phase order in the sweep and the fit failed at ss_hot. The mismatch histogram read a mean sigma of 3.58
+degrees against 0.98 on the transistors.
+
+**Stage bench, one lag.** The cells are fitted at the bench's own frequency, and a stage bench then sets
+three scales of the corrector drive (pull-up limit, pull-down limit, gm). The bench is one whole stage of
+drawn devices between ideal drive edges, with every node loaded by a next-stage octave_invl, and the scales
+are chosen so that node 0's crossings, its edges and the share of a 20-degree drive lag that it passes on
+match the transistors. This is the fit that stands.
+
+**Stage bench, three shifts.** The share passed on was matched also for a 45-degree lag and a 45-degree lead,
+since the seeds start nodes up to 45 degrees off. The shares already agreed within 0.02 with the one-lag fit
+(0.756 against 0.763 and 0.314 against 0.310 at sf_high, 470 MHz), and the scales hardly moved. Not kept.
+
+What is left at 470 MHz lies outside what the stage bench holds:
+
+- The modes of one stage agree on the stage bench: a drive lag in the pattern of the first and third
+  harmonics around the ring passes 0.350 and 0.568 of itself on the transistors, 0.354 and 0.589 on the model
+  (tt, 470 MHz).
+- In the IP the transistor cascade keeps 1.5 to 2 times the model's error from the third stage on (largest
+  node error 1.67 against 1.14 degrees at the sixth stage, 1.27 against 0.34 at the cascade's output).
+- Settling is not the cause: 140 ns of settling in place of 60 ns moved the transistors' max \|phi_k\| from
+  1.147 to 1.159 degrees.
+- Not examined: what the stage bench leaves out, namely each drawn device's own junctions, the extracted
+  coupling to device-internal nodes (grounded in the model) and the real bias rails.
+
+model_agreement (860 MHz) is met. model_agreement_low and model_agreement_corner stay open with the stage
+bench's figures.
+
 Output driver
 -------------
 

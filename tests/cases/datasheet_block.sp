@@ -1,0 +1,3 @@
+* Synthetic deck of a schematic block alone
+xdut a b vdd vss schematic_block
+.end
