@@ -169,3 +169,30 @@ def test_edge_slope_takes_the_slower_direction():
 def test_garbled_spectrum_fails():
     with pytest.raises(jitter.JitterError):
         jitter.read_spectrum(CASES / "datasheet_noise_garbled.txt")
+
+
+def test_sweep_line_breaks_where_points_failed():
+    line = [(470e6, 1.0), (475e6, 1.1), (480e6, 1.2), (500e6, 1.5), (505e6, 1.6)]
+    drawn = datasheet.broken(line)
+    assert len(drawn) == 6
+    assert drawn[3][0] == 490e6 and np.isnan(drawn[3][1])
+    assert drawn[:3] == line[:3] and drawn[4:] == line[3:]
+    assert datasheet.broken(line[:3]) == line[:3]
+
+
+def test_failed_sweep_points_by_corner():
+    rows = [{"corner": "ss_cold_mimlow", "fin_hz": f"{fin:.0f}", "error": "lo0 has no rising edge"}
+            for fin in (750e6, 755e6, 760e6)]
+    rows.append({"corner": "ss_hot", "fin_hz": "860000000", "error": "the fit at ss_hot failed"})
+    assert datasheet.failed_points(rows) == [
+        "ss_cold_mimlow: 3 points from 750 to 760 MHz gave no figure (lo0 has no rising edge).",
+        "ss_hot: 1 point from 860 MHz gave no figure (the fit at ss_hot failed).",
+    ]
+
+
+def test_mismatch_summary():
+    histogram = [{"phase_error_deg": 1.0, "phase_sigma_deg": 0.5, "hr3_db": 45.0, "hr5_db": 41.0},
+                 {"phase_error_deg": 2.0, "phase_sigma_deg": 0.9, "hr3_db": 40.5, "hr5_db": 44.0}]
+    text = datasheet.mismatch_summary(histogram)
+    assert "2 model draws" in text and "1.50 degrees on average and 2.00 at worst" in text
+    assert "0.70 on average and 0.90 at worst" in text and "40.5 dB" in text

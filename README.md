@@ -106,9 +106,33 @@ of commit 05691f7, which runs the tree of 7a945ee:
 
 The stage benches run the schematic stage with an estimated wire of 15 fF a node. Open rows (signoff/pending
 gives each with its reason): phase_corners, hr3_corners, hr5_corners, duty_corners, function_corners and
-middle_stage_swing_low_supply at the crossing corners only, cascade_selection_phase at 470 MHz, and
-model_agreement, which has no figure until the model is built. Every locked row that has a bench is met at
-the eight corners of the set.
+middle_stage_swing_low_supply at the crossing corners only, cascade_selection_phase at 470 MHz, and the
+model's own rows at 470 MHz, model_agreement_low and model_agreement_corner. Every locked row that has a bench
+is met at the eight corners of the set.
+
+### Model
+
+The model bench fits the cells at its corner and runs both IPs, the transistor one on the extracted cascade
+(signoff sim of the model bench, one run each, at the commit above):
+
+| Point | Model | Transistors | Agreement | Limit |
+|---|---|---|---|---|
+| tt, 860 MHz, 0.4 Vpp (model_agreement) | 0.359 deg | 0.310 deg | 0.050 deg | 0.5 deg, met |
+| tt, 470 MHz, 0.4 Vpp (model_agreement_low) | 0.539 deg | 1.147 deg | 0.608 deg | 0.5 deg, open |
+| sf_high, 470 MHz, 0.2 Vpp (model_agreement_corner) | 1.449 deg | 2.573 deg | 1.124 deg | 0.5 deg, open |
+
+At 470 MHz the model passes on less of the seeds' error than the transistors, and reads about half their
+max \|phi_k\|. Three fits were tried (doc/failures.rst, Behavioural model). The fault crossed_stage_wires
+swaps two wires between stages 6 and 7 and reads 16.1 degrees of agreement.
+
+The model sweep (doc/sweep/, `make sweep`, 0.4 Vpp) gives max \|phi_k\| of at most 0.57 degrees over the band
+at tt and 2.19 degrees at the eight corners of the set (ss_hot, 860 MHz). At the slow crossings the cascade
+stops from 750 MHz (ss_cold_mimlow) and 775 MHz (ss_hot_mimlow) up, which places the transistors' misses at
+860 MHz in the band. Over 200 mismatch draws at tt, 860 MHz the sigma of phi_k reads 0.89 degrees on average
+and 1.60 at worst (0.98 on average over the 20 transistor samples), and HR3 and HR5 stay above 40.0 dB.
+
+The added jitter of the chain, an estimate from .noise of each block at its crossing (ngspice's devices are
+silent in transient), is 0.39 ps rms at 860 MHz and 0.63 ps at 470 MHz at tt (doc/results/jitter.csv).
 
 Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
 lagging order with all eight outputs in place at ss_hot and ff_cold, 470 and 860 MHz (lo_startup, run once
