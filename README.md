@@ -36,7 +36,7 @@ corner and a 200-run mismatch histogram, recorded in doc/sweep/.
 Figures at tt, 1.2 V, 27 C, 0.4 Vpp from 50 ohm, each output loading one mixer switch gate through a 200 um
 wire, with the drawn cascade extracted (make pex, its wiring on the kit's capacitance corner) and the
 receiver, seeds, bias and drivers on the schematic. They come from the lo bench in `signoff run
-signoff/octave.toml` in .ci/run of a clean clone of commit 05691f7, whose circuits are those of 7a945ee (the
+signoff/octave.toml` in .ci/run of a clean clone of commit 176d5d9, whose circuits are those of 7a945ee (the
 same bench as `make typ`).
 
 | Figure | 470 MHz | 860 MHz | Limit |
@@ -83,7 +83,7 @@ run once outside CI on the stage as first sized and the schematic cascade, where
 and start-up) gives the figures.
 
 Block figures (schematic, over the corners each row names), from the same benches in .ci/run of a clean clone
-of commit 05691f7, which runs the tree of 7a945ee:
+of commit 176d5d9, whose circuits are those of 7a945ee:
 
 | Block figure | Value | Bench |
 |---|---|---|
@@ -113,7 +113,7 @@ is met at the eight corners of the set.
 ### Model
 
 The model bench fits the cells at its corner and runs both IPs, the transistor one on the extracted cascade
-(signoff sim of the model bench, one run each, at the commit above):
+(the model bench in the same run of 176d5d9):
 
 | Point | Model | Transistors | Agreement | Limit |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ The model bench fits the cells at its corner and runs both IPs, the transistor o
 
 At 470 MHz the model passes on less of the seeds' error than the transistors, and reads about half their
 max \|phi_k\|. Three fits were tried (doc/failures.rst, Behavioural model). The fault crossed_stage_wires
-swaps two wires between stages 6 and 7 and reads 16.1 degrees of agreement.
+swaps two wires between stages 6 and 7 and reads 16.5 degrees of agreement (the faults check of the same run).
 
 The model sweep (doc/sweep/, `make sweep`, 0.4 Vpp) gives max \|phi_k\| of at most 0.57 degrees over the band
 at tt and 2.19 degrees at the eight corners of the set (ss_hot, 860 MHz). At the slow crossings the cascade
@@ -183,11 +183,11 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
     make check    # the measurement tests and every sign-off configuration, as CI does
 
 `make corners` prints max phase error, HR3, HR5, duty cycle and supply current at every corner, and
-`make mc` runs the mismatch samples at 860 MHz. `make check` took 55 minutes (3280 s, of which the spec
-check of signoff/octave.toml took 2515 s, its fault 461 s and the spec check of signoff/octave_cascade.toml
-285 s) in .ci/run on a clean clone of commit 05691f7 with an empty HOME on 8 cores. That is over the 45
-minutes aimed at; the 44 extracted lo runs over the eleven corners and the 20 mismatch samples on the
-extraction take most of it. rx_gain, seed_drv and lo_startup have no row, so signoff does not run them.
+`make mc` runs the mismatch samples at 860 MHz. `make check` took 56 minutes (3369 s, of which the spec
+check of signoff/octave.toml took 2343 s, its two faults 748 s and the spec check of
+signoff/octave_cascade.toml 260 s) in .ci/run on a clean clone of commit 176d5d9 with an empty HOME on 8
+cores. That is over the 45 minutes aimed at. The 44 extracted lo runs over the eleven corners and the 20
+mismatch samples on the extraction take most of it. rx_gain, seed_drv and lo_startup have no row, so signoff does not run them.
 
 `make model` fits the model at CORNER (tt by default) and prints the fitted parameters, both IPs' figures at
 860 MHz, 0.4 Vpp and agreement_deg. `make sweep` fits the model at every corner at 470, 665 and 860 MHz,

@@ -95,7 +95,7 @@ Every row of the specification, with its worst figure over the points at which i
 | `function_corners` | Outputs rail to rail and in phase order, every corner | at least 8 outputs | 0 outputs | ss_hot_mimlow, 860 MHz, 1 Vpp (2 points gave no figure) | extracted cascade | R1 | unmet (pending) |
 | `rx_stability` | Phase margin of the receiver's feedback loop | at least 60 deg | 75.57 deg | ss_cold_mimlow | schematic | R1 | met |
 | `rx_startup` | Receiver start-up after the supply reaches 90 percent | at most 500 ns | 26.28 ns | ss_cold | schematic | R1 | met |
-| `model_agreement` | Model against transistors, max \|phi_k\| at 860 MHz, typical | at most 0.5 deg | none |  | model |  | no figure |
+| `model_agreement` | Model against transistors, max \|phi_k\| at 860 MHz, typical | at most 0.5 deg | 0.0497 deg | tt | model | R1 | met |
 | `hr3_typ_stretch` | HR3 at typical, stretch | at least 40 dB | 44.01 dB | tt, 470 MHz, 0.4 Vpp | extracted cascade | R1 | stretch, met |
 | `hr5_typ_stretch` | HR5 at typical, stretch | at least 40 dB | 44.08 dB | tt, 470 MHz, 0.4 Vpp | extracted cascade | R1 | stretch, met |
 | `phase_sigma_stretch` | Sigma of phi_k under mismatch, stretch | at most 1 deg | 0.9834 deg | tt, 860 MHz, 0.4 Vpp, mean of 20 samples | extracted cascade | R1 | stretch, met |
@@ -114,14 +114,14 @@ Every row of the specification, with its worst figure over the points at which i
 | `bias_stability` | Phase margin of the tracking bias's amplifier, with no input and with the capacitors' average load | at least 60 deg | 63.96 deg | ss_hot_mimlow, 860 MHz | schematic | R1 | met |
 | `bias_startup` | Time from the input's start until both limited unit currents stay within 2 percent | at most 60 ns | 53.97 ns | ss_hot, 470 MHz | schematic | R1 | met |
 | `bias_power` | Supply power of octave_bias at 860 MHz, typical | at most 1 mW | 0.9594 mW | tt, 860 MHz | schematic | R1 | met |
-| `model_agreement_low` | Model against transistors, max \|phi_k\| at 470 MHz, typical, where the cascade leaves most error | at most 0.5 deg | none |  | model |  | unmet (pending) |
-| `model_agreement_corner` | Model against transistors, max \|phi_k\| at the worst corner of phase_corners, 470 MHz | at most 0.5 deg | none |  | model |  | unmet (pending) |
+| `model_agreement_low` | Model against transistors, max \|phi_k\| at 470 MHz, typical, where the cascade leaves most error | at most 0.5 deg | 0.6083 deg | tt, 470 MHz, 0.4 Vpp | model | R1 | unmet (pending) |
+| `model_agreement_corner` | Model against transistors, max \|phi_k\| at the worst corner of phase_corners, 470 MHz | at most 0.5 deg | 1.124 deg | sf_high, 470 MHz, 0.2 Vpp | model | R1 | unmet (pending) |
 | `cascade_outputs` | Extracted cascade alone from the plan's seed, outputs rail to rail and in the lagging order | at least 8 outputs | 8 outputs | tt, 470 MHz, seedcase 0 | extracted cascade | R2 | met |
 
 Runs:
 
-- R1: signoff run in .ci/run on a clean clone of 05691f7, 2026-12-23 (`signoff/octave.toml`)
-- R2: signoff run in .ci/run on a clean clone of 05691f7, 2026-12-23 (`signoff/octave_cascade.toml`)
+- R1: signoff run in .ci/run on a clean clone of 176d5d9, 2026-12-24 (`signoff/octave.toml`)
+- R2: signoff run in .ci/run on a clean clone of 176d5d9, 2026-12-24 (`signoff/octave_cascade.toml`)
 
 ### At each corner
 
@@ -219,8 +219,8 @@ Made by:
 - `function_corners` (at least 8 outputs). Worst figure 0 outputs at ss_hot_mimlow, 860 MHz, 1 Vpp. Missed only at ss_hot_mimlow, 860 MHz (2 and 0 outputs in place at 0.2 and 1.0 Vpp) and ss_cold_mimlow, 860 MHz (no figure); 8 outputs at every other point. Cause as phase_corners.
 - `cascade_selection_phase` (at most 0.5 deg). Worst figure 0.7861 deg at tt, 470 MHz, seedcase 0. 0.79 degrees from the plan's seed and 0.73 from the seed with leading content at tt, 470 MHz (0.28 to 0.37 at 860 MHz), against the 0.5-degree design target; all six cases select (cascade_selection met). With C_sc at 54 fF the stage runs faster against the period at 470 MHz and corrects less there.
 - `middle_stage_swing_low_supply` (at least 90 %). Worst figure 90.76 % at ss_hot_mimlow, 860 MHz, 1 Vpp. No figure at ss_cold_mimlow, 860 MHz, where lo0 has no edge; 90.8 % at ss_hot_mimlow, 860 MHz and at least 94.4 % at the four 1.08 V corners of the set. Cause as phase_corners.
-- `model_agreement_low` (at most 0.5 deg). No figure yet. 0.608 degrees (model 0.539 against transistors 1.147, tt, 470 MHz, 0.4 Vpp, signoff sim of the model bench), after three recorded attempts at the fit (design failures, Behavioural model). The stage bench that sets the corrector drive agrees within 0.02 on the share of an error passed on, but in the whole IP the transistor cascade keeps 1.5 to 2 times the model's error from the third stage on.
-- `model_agreement_corner` (at most 0.5 deg). No figure yet. 1.124 degrees (model 1.449 against transistors 2.573, sf_high, 470 MHz, 0.2 Vpp, signoff sim of the model bench), after three recorded attempts. Cause as model_agreement_low.
+- `model_agreement_low` (at most 0.5 deg). Worst figure 0.6083 deg at tt, 470 MHz, 0.4 Vpp. 0.608 degrees (model 0.539 against transistors 1.147, tt, 470 MHz, 0.4 Vpp), after three recorded attempts at the fit (design failures, Behavioural model). The stage bench that sets the corrector drive agrees within 0.02 on the share of an error passed on, but in the whole IP the transistor cascade keeps 1.5 to 2 times the model's error from the third stage on.
+- `model_agreement_corner` (at most 0.5 deg). Worst figure 1.124 deg at sf_high, 470 MHz, 0.2 Vpp. 1.124 degrees (model 1.449 against transistors 2.573, sf_high, 470 MHz, 0.2 Vpp), after three recorded attempts. Cause as model_agreement_low.
 
 Parts of the specification not built yet:
 
