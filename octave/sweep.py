@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import csv
+import functools
 import hashlib
 import json
 import math
@@ -233,14 +234,20 @@ def compile_cells(folder):
         raise SweepError(f"the cells do not compile: {error}") from None
 
 
+@functools.cache
+def extracted_capacitors():
+    """The extracted wiring, read once in each process."""
+    return model.cascade_capacitors(EXTRACTED.read_text())
+
+
 def model_point(task):
     """(key, figures or None, error) of one model run; never raises, so a failed point keeps its row."""
     key, folder, fit, osdi, fin, draws = task
     started = time.time()
     try:
-        capacitors = model.cascade_capacitors(EXTRACTED.read_text())
         vdd = float(fit["params"]["vdd"])
-        figures, _ = model.run_model(folder, fit["header"], fit["params"], capacitors, osdi, vdd, fin, VIN, draws)
+        figures, _ = model.run_model(folder, fit["header"], fit["params"], extracted_capacitors(), osdi, vdd, fin, VIN,
+                                     draws)
         return key, figures, "", time.time() - started
     except (model.ModelError, MeasureError, OSError, KeyError, ValueError) as error:
         return key, None, str(error), time.time() - started
@@ -369,8 +376,6 @@ def main(argv=None):
         tasks = []
         for name in names:
             for fin in grids[name]:
-                if (name, fin) in rows:
-                    continue
                 if name in failed_fits:
                     rows[(name, fin)] = sweep_row(name, fin, None, failed_fits[name])
                     continue
@@ -392,8 +397,7 @@ def main(argv=None):
             sigma, deviations = mismatch_sigma(configuration, work, args.fit_samples, args.jobs, nominal_path)
             held = held_parameters(sigma)
             nominal = typical["params"]
-            capacitors = model.cascade_capacitors(EXTRACTED.read_text())
-            cells = model.instance_cells(model.model_netlist(nominal, capacitors, HIGH))
+            cells = model.instance_cells(model.model_netlist(nominal, extracted_capacitors(), HIGH))
             rng = np.random.default_rng(SEED)
             tasks = []
             for sample in range(args.samples):
