@@ -132,7 +132,9 @@ stops from 750 MHz (ss_cold_mimlow) and 775 MHz (ss_hot_mimlow) up, which places
 and 1.60 at worst (0.98 on average over the 20 transistor samples), and HR3 and HR5 stay above 40.0 dB.
 
 The added jitter of the chain, an estimate from .noise of each block at its crossing (ngspice's devices are
-silent in transient), is 0.39 ps rms at 860 MHz and 0.63 ps at 470 MHz at tt (doc/results/jitter.csv).
+silent in transient), is 0.39 ps rms at 860 MHz and 0.63 ps at 470 MHz at tt (doc/results/jitter.csv: the
+jitter bench of signoff/octave.toml with `signoff sim` on the schematic blocks, each input edge taken from the
+lo bench of the clean-clone run of 05691f7, extracted cascade).
 
 Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
 lagging order with all eight outputs in place at ss_hot and ff_cold, 470 and 860 MHz (lo_startup, run once
