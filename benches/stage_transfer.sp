@@ -69,7 +69,13 @@ xw4 s4_0 s4_1 s4_2 s4_3 s4_4 s4_5 s4_6 s4_7 0 octave_node_wires
 .nodeset v(s3_0)={vdd} v(s3_1)={vdd} v(s3_2)={vdd} v(s3_3)={vdd} v(s3_4)={vdd} v(s3_5)={vdd} v(s3_6)={vdd} v(s3_7)={vdd}
 .nodeset v(s4_0)=0 v(s4_1)=0 v(s4_2)=0 v(s4_3)=0 v(s4_4)=0 v(s4_5)=0 v(s4_6)=0 v(s4_7)=0
 
-.tran {tper/300} {tstop} {tstop-(measured+0.5)*tper} {tper/300}
+* Steps of at most a 150th of a period at a relative tolerance of 1e-3 (the configuration's 1e-4 elsewhere) take
+* 40 percent off the run against a 300th at 1e-4. The decay moves by at most 0.003 and the swing by at most 0.05
+* points (tt at 470 and 860 MHz, ss_cold at 860 MHz and ff_cold at 470 MHz, patterns 0 and 1). A 100th moved the
+* decay at ff_cold, 470 MHz, pattern 1 by 0.02.
+.options reltol=1e-3
+.tran {tper/150} {tstop} {tstop-(measured+0.5)*tper} {tper/150}
+.save v(s1_0) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s1_6) v(s1_7) v(s2_0) v(s2_1) v(s2_2) v(s2_3) v(s2_4) v(s2_5) v(s2_6) v(s2_7) v(s3_0) v(s3_1) v(s3_2) v(s3_3) v(s3_4) v(s3_5) v(s3_6) v(s3_7)
 
 .control
 set wr_singlescale
