@@ -33,7 +33,7 @@ severity, what was done and what covers it. Figures are schematic.
        ring, and the 135-degree mode with the ring from i+1.
      - Rows cascade_selection and cascade_selection_phase (cascade_select at 470 and 860 MHz from the plan's
        seed and from seeds with extra 135-degree and leading content), and the fault coupling_neighbour
-       (caught by stage_decay_corners). On the stage resized for the drawn cascade the seed with leading
+       (caught by stage_decay_typ). On the stage resized for the drawn cascade the seed with leading
        content leaves the outputs static; both rows are pending (signoff/pending).
    * - DR-03
      - Edges straddling a period boundary give phi_0 = 315 degrees on a correct circuit.
@@ -65,7 +65,8 @@ severity, what was done and what covers it. Figures are schematic.
      - serious
      - The ring into node i is fed from node i+3, the complement of the leading neighbour (first cut, kept).
      - Rows cascade_selection and phase_typ, and the fault coupling_neighbour, which the stage bench catches
-       (stage_decay_corners, decay 1.27 to 1.41 at 860 MHz from the alternating pattern).
+       (stage_decay_typ, decay 0.78 to 2.14 at all eight points, signoff sim of stage_transfer at tt, schematic
+       stage).
    * - R-02
      - A ring of one small inverter left 20.9 and 4.3 degrees at 470 and 860 MHz, tt.
      - serious
