@@ -74,7 +74,12 @@ xwo6 lo6 0 cparasitic c=4f
 xwo7 lo7 0 cparasitic c=4f
 
 * The bias starts from zero, so only the last 4.5 periods are kept.
-.tran {tper/300} {tstop} {tstop-(measured+0.5)*tper} {tper/300}
+* Steps of at most a 150th of a period at a relative tolerance of 1e-3 (the configuration's 1e-4 elsewhere) halve
+* the run against a 300th at 1e-4. At tt, 470 MHz max |phi_k| drops by 0.018 and 0.025 degrees (seedcases 0 and
+* 2), the rms by at most 0.017 and every output stays in place. A 200th moved it by 0.01 and saved a quarter, and
+* 1e-3 at a 300th moved it by 0.0002 and saved a tenth.
+.options reltol=1e-3
+.tran {tper/150} {tstop} {tstop-(measured+0.5)*tper} {tper/150}
 
 .control
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vdd)
