@@ -493,6 +493,11 @@ def main(argv=None):
         capacitors = cascade_capacitors(netlist.read_text())
         saves = STAGE_NODES if args.stages else ()
 
+        # The transistor run takes longest and needs no fit, so it is started first and runs alongside the fit.
+        if not args.no_transistors:
+            deck = transistor_deck(header, netlist, vdd, fin, vin, saves)
+            transistors = Run(folder / "transistors", deck, kit_osdi(header))
+
         # cells and their fit
         fit = load_fit()
         osdi = fit.compile_models(folder / "osdi")
@@ -502,11 +507,6 @@ def main(argv=None):
             params = fit.fit_all(str(header), str(netlist), vdd, fin, str(folder / "fit"))
         Path(folder, "params.json").write_text(json.dumps(params, indent=1) + "\n")
         print("\n".join(fitted_lines(params)), flush=True)
-
-        # transistors in the background, they take longest
-        if not args.no_transistors:
-            deck = transistor_deck(header, netlist, vdd, fin, vin, saves)
-            transistors = Run(folder / "transistors", deck, kit_osdi(header))
 
         # model
         before = child_cpu_seconds()
