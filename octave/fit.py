@@ -41,7 +41,10 @@ EDGE_WIRE = "25f"  # a corrector node's extracted wiring
 EDGE_DELAY = 45.0  # degrees from the drive input's edge to the node's, about the cascade's stage delay
 EDGE_SLOPE = 51.0  # degrees of the period from 20 to 80 percent, the cascade node's own edge
 EDGE_PERIODS = 4
-EDGE_STEPS = 720  # time steps per period
+# Half the steps of 720 a period halve the edge runs and move the edge figures by at most 0.013 degrees, with the
+# same edge scales. With the tracking run's 10 ps steps, the model bench's agreement goes from 0.050 to 0.053
+# degrees (tt, 860 MHz).
+EDGE_STEPS = 360  # time steps per period
 EDGE_FIRST = (np.geomspace(0.8, 2.0, 5), np.geomspace(0.8, 2.0, 5), np.geomspace(1.0, 4.0, 3))
 EDGE_REFINE = (np.array([0.9, 1.0, 1.1]), np.array([0.96, 1.0, 1.04]))
 EDGE_TOLERANCE = 0.1  # of each edge figure, the fit fails beyond it
@@ -701,9 +704,10 @@ def tracking_deck(subckts, vdd, fin, settle=TRACKING_SETTLE):
     ]
     early, late = settle, settle + TRACKING_PERIODS * period
     stop = late + TRACKING_PERIODS * period
+    # Steps of 10 ps, against 5 ps, halve the run and move the tracking by 0.03 percent (tt, 860 MHz).
     control = [
         "save i(vsensen) i(vsensep) i(vddbias)",
-        f"tran 5p {stop:.6g} 0 5p",
+        f"tran 10p {stop:.6g} 0 10p",
         f"meas tran unit_n avg i(vsensen) from={late:.6g} to={stop:.6g}",
         f"meas tran unit_p avg i(vsensep) from={late:.6g} to={stop:.6g}",
         f"meas tran early_n avg i(vsensen) from={early:.6g} to={late:.6g}",
