@@ -110,7 +110,7 @@ severity, what was done and what covers it. Figures are schematic.
    * - R-10
      - The simulation-time budget omitted the extracted rows.
      - moderate
-     - KLU; the lo bench runs at a relative tolerance of 1e-3 with steps of a 150th of a period, half the time of 1e-4 and a 300th for at most 0.026 degrees of change; the CI time of this configuration is recorded in the README. Timed once on the extracted cascade (tt, 860 MHz, one run each): 89 s on the schematic, 346 s with every finger a device of its own, 93 s with the fingers merged into one device as the schematic draws them, so make pex merges them.
+     - KLU; the lo bench runs at a relative tolerance of 1e-3 with steps of a 150th of a period, half the time of 1e-4 and a 300th for at most 0.026 degrees of change. The stage and selection benches run the same way, for at most 0.003 of decay and 0.025 degrees of max \|phi_k\|. The CI time of this configuration is recorded in the README. Timed once on the extracted cascade (tt, 860 MHz, one run each): 89 s on the schematic, 346 s with every finger a device of its own, 93 s with the fingers merged into one device as the schematic draws them, so make pex merges them.
      - The CI time in the README.
    * - R-11
      - No fixed sizing holds both ends of band and corners.
