@@ -175,9 +175,12 @@ severity, what was done and what covers it. Figures are schematic.
      - lo_startup ran in CI with no row, and rx_gain and seed_drv had none either, so a start in a wrong or
        static sequence passed. CI took 62 minutes against 45.
      - moderate
-     - Partly taken up. signoff no longer runs lo_startup, rx_gain and seed_drv, since they have no row. Their
-       rows are not built yet.
-     - Nothing yet. The CI time is in the README.
+     - Rows on each bench. lo_startup stops at 160 ns, about 20 ns after the slowest start (ss_hot), steps at a
+       50th of a period at a tolerance of 1e-3 and keeps only its last periods, so a run takes 1.5 to 5
+       minutes. seed_drv judges the driver's current against its power budget. A new bench, lo_restart, stops
+       the input for 200 ns and starts it again. CI has not been timed since.
+     - Rows startup_order (ss_hot and ff_cold, 470 and 860 MHz), restart_order (tt and ss_cold, 860 MHz),
+       rx_gain_cold and driver_current. The CI time in the README.
    * - R-21
      - The alike seeds start nodes up to 45 degrees off, which a stage corrects only near its window's centre.
      - serious

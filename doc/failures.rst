@@ -129,6 +129,13 @@ While the input runs the detector only loads each phase with one small gate: the
 by at most 0.09 points of percent and its settling by at most 0.03 ns (tt, ss_cold, sf_low, ff_cold, 470 and
 860 MHz, signoff sim).
 
+**The outputs run on after the input stops in the whole IP.** With the input stopped after the lo bench's
+whole run, the receiver comes to rest with one phase held, so the stop detector never sees both phases off
+and the rails decay through their diodes over about 100 ns (lo_restart, signoff sim, 860 MHz, extracted).
+The outputs go on toggling for 8.6 to 15.5 ns at tt and 15.1 to 30.8 ns at ss_cold after the input's last
+edge. This is the failing case of the design review, R-17. Not fixed here. The restart after 200 ns still
+finds the order within the lo bench's settling time (row restart_order).
+
 **C_sc of 50 fF ran the stage too fast at 470 MHz.** The whole IP read 1.66 degrees at tt and 1.81 at
 ff_cold at 470 MHz, over the 1.5-degree limit at tt, with 1.0 and 0.9 degrees at ss_hot and ss_cold at
 860 MHz. With 45 fF the ends swapped (0.94 and 0.89 against 1.42 and 1.55). Fix: 47 fF, which read 1.16 to
@@ -250,6 +257,15 @@ tolerance sets its steps. Fix: the lo bench alone runs at a relative tolerance o
 a period, which takes a run at tt, 860 MHz from 208 s to 106 s (each timed among six runs at once) and moves the
 largest phase error by at most 0.026 degrees at six points. The clean-clone run of .ci/run then took 1741 s,
 and 1576 s after the stop detector was added.
+
+**lo_startup took 33 minutes of CI.** Its two 300 ns runs stepped at a hundredth of a period at the
+configuration's tolerance of 1e-4. Fix: 200 ns runs at the lo bench's tolerance of 1e-3 (signoff sim,
+extracted, ss_hot and ff_cold, 470 and 860 MHz, a hundredth of a period, 2.9 to 6.4 minutes each with two to
+four runs at once) showed every output in place from 135 and 139 ns at ss_hot and from 80 and 94 ns at ff_cold
+(860 and 470 MHz), judged by octave.measure over the four periods before each time. A 50th of a period found
+the order at the same 135 ns at ss_hot, 860 MHz and moved the largest phase error at 160 ns by 0.12 degrees,
+in 179 s against 274 s. The bench now stops at 160 ns, steps at a 50th of a period and keeps only the last
+four and a half periods of the eight outputs and the supply current.
 
 Receiver
 --------
@@ -522,13 +538,23 @@ driver and the mixer switch. The plan allows 0.4 degrees. Not fixed: a larger fi
 corrector node, which the stage's tuning counts on being like every other node. The whole-IP row
 phase_sigma judges the sum.
 
+**The driver's duty is 3.3 points off at sf on its own bench.** seed_drv reads a driver duty of 53.30 and
+53.18 % at sf_low and 52.79 and 52.84 % at sf_high (470 and 860 MHz), 49.49 to 49.88 % at fs_low and
+fs_high and 51.09 to 51.42 % at the other seven corners (signoff sim, schematic), against the plan's share of
+1.5 points for the drivers. The whole IP stays within 49.06 and 51.77 % at every corner of the set
+(duty_corners), so the bench's input, one octave_invl on a fixed bench current switched from a sharp
+pulse, may be harsher than the cascade's last node. Likely cause, not examined further: the
+first stage, now octave_invl's switch devices (design review, R-19), trips on a slow ramp at a level that
+moves with the nmos against pmos strength. Not fixed.
+
 Benches
 -------
 
 **Static outputs after a supply ramp.** The first lo_startup run stopped at 80 ns and showed static outputs.
 Likely cause, not examined further: with every node at 0 V the receiver's gate charges to its trip point
-through the 210 kOhm feedback resistor. Fix: the run lasts 300 ns, and all eight outputs then toggle in
-order.
+through the 210 kOhm feedback resistor. Fix: a longer run. On the extracted cascade the receiver wakes 40 to
+50 ns after the 20 ns ramp and the outputs stand in order from 135 ns at ss_hot (860 MHz) and from 80 ns at
+ff_cold (860 MHz), so the run now stops at 160 ns (see Simulation).
 
 **A negative delay in seed_drv at ss.** The input edges sat at T/4 and 3T/4, so a slow falling edge landed
 after the start of the measured period. Fix: input edges at the start and the middle of each period.

@@ -59,7 +59,7 @@ Over the eight corners of the set, 470 and 860 MHz, 0.2 and 1.0 Vpp (same run, e
 | Outputs in place (function_corners) | 8 at every point | | 8 |
 | Fourth stage's smallest node swing at 1.08 V | 94.4 % of vdd | ss_hot, 860 MHz, 0.2 Vpp | 90 % |
 | Sigma of phi_k, 20 mismatch samples (phase_sigma) | 0.98 deg | tt, 860 MHz, 0.4 Vpp | 1.5 deg, 1.0 deg stretch |
-| HR3 and HR5 over the same 20 samples | 40.3 and 40.5 dB worst, 46.1 and 46.2 dB mean | tt, 860 MHz, 0.4 Vpp | none yet |
+| HR3 and HR5 over the same 20 samples (hr3_mismatch, hr5_mismatch) | 40.3 and 40.5 dB worst, 46.1 and 46.2 dB mean | tt, 860 MHz, 0.4 Vpp | 28 dB at every sample |
 
 At the three crossing corners, where the MIM and the wiring sit at opposite ends of the kit's cap corner,
 the alike seeds do not hold (same run):
@@ -104,6 +104,12 @@ of commit 176d5d9, whose circuits are those of 7a945ee:
 | Cascade alone from three seeds, outputs in place | 8 from every seed | cascade_select, tt, 470 and 860 MHz, extracted |
 | Cascade alone, max \|phi_k\| | 0.28 to 0.79 deg (design target 0.5 deg, missed at 470 MHz) | cascade_select, tt, extracted |
 
+Two block rows were added after that run. In `signoff sim` of their points (schematic) the receiver's gain at
+860 MHz from lo_in to fb reads 5.06 at ss_cold (rx_gain_cold, limit 4), and one output driver into its mixer
+switch draws 0.131 mA at tt, 860 MHz (driver_current, limit 0.26 mA, an eighth of the drivers' 2.5 mW). The
+driver's duty on its own bench reads up to 53.30 % at sf_low, over the plan's 1.5-point share for the drivers
+(doc/failures.rst, Output driver).
+
 The stage benches run the schematic stage with an estimated wire of 15 fF a node. Open rows (signoff/pending
 gives each with its reason): phase_corners, hr3_corners, hr5_corners, duty_corners, function_corners and
 middle_stage_swing_low_supply at the crossing corners only, cascade_selection_phase at 470 MHz, and the
@@ -136,11 +142,34 @@ silent in transient), is 0.39 ps rms at 860 MHz and 0.63 ps at 470 MHz at tt (do
 jitter bench of signoff/octave.toml with `signoff sim` on the schematic blocks, each input edge taken from the
 lo bench of the clean-clone run of 05691f7, extracted cascade).
 
-Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP settles in the
-lagging order with all eight outputs in place at ss_hot and ff_cold, 470 and 860 MHz (lo_startup, run once
-outside CI with `signoff sim` on the stage as first sized and the schematic cascade; doc/design_review.rst,
-Limits and start-up). On the drawn cascade the same start-up at ss_hot and tt, 860 MHz gives all eight
-outputs in order, at 2.08 and 0.39 degrees (lo_startup, signoff sim, extracted, run once outside CI).
+### Start-up and restart
+
+These figures come from `signoff sim` of the rows' own points on this version's benches, with the cascade
+extracted and the other blocks on the schematic.
+
+Started from a 20 ns supply ramp with every node at 0 V and no operating point, the whole IP has all eight
+outputs in place in the lagging order at 160 ns at ss_hot and ff_cold, 470 and 860 MHz (row startup_order,
+lo_startup). The largest phase error there is 3.86 degrees at ss_hot, 860 MHz, still falling, and 0.71 to
+1.26 degrees at the other three points. In 200 ns runs the receiver woke 40 to 50 ns after the ramp, and the
+order stood from 135 and 139 ns at ss_hot (860 and 470 MHz) and from 80 and 94 ns at ff_cold.
+
+Stopped for 200 ns after the lo bench's whole run and started again, the IP has all eight outputs in place
+over the four periods that end 47 ns after the restart at tt and ss_cold, 860 MHz (row restart_order,
+lo_restart), at 0.24 and 3.24 degrees. At ss_cold this holds with no margin, since the window that ends
+1.6 ns earlier has seven outputs in place. At tt the order stands from 35 ns after the restart.
+
+The receiver comes to rest with one phase held, so the stop detector does not fire (design review, R-17),
+and the rails decay through their diodes:
+
+| Into the stop | vbn, tt | vbn, ss_cold | vdd - vbp, tt | vdd - vbp, ss_cold |
+|---|---|---|---|---|
+| 5 ns | 0.533 V | 0.609 V | 0.768 V | 0.804 V |
+| 20 ns | 0.302 V | 0.422 V | 0.591 V | 0.643 V |
+| 100 ns | 0.041 V | 0.028 V | 0.079 V | 0.128 V |
+| 200 ns, at the restart | 0.041 V | 0.027 V | 0.015 V | 0.003 V |
+
+Meanwhile the outputs go on toggling for 8.6 to 15.5 ns (tt) and 15.1 to 30.8 ns (ss_cold) after the
+input's last edge. With the input stopped the IP draws 267 uA at tt and 60 uA at ss_cold.
 
 ## Layout
 
@@ -189,7 +218,10 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
 check of signoff/octave.toml took 2343 s, its two faults 748 s and the spec check of
 signoff/octave_cascade.toml 260 s) in .ci/run on a clean clone of commit 176d5d9 with an empty HOME on 8
 cores. That is over the 45 minutes aimed at. The 44 extracted lo runs over the eleven corners and the 20
-mismatch samples on the extraction take most of it. rx_gain, seed_drv and lo_startup have no row, so signoff does not run them.
+mismatch samples on the extraction take most of it. The rows added since have not been timed in CI. In
+`signoff sim` their new runs took about 12 CPU minutes for the four lo_startup runs (99 to 290 s each), 8
+minutes for the two lo_restart runs (209 and 254 s), and seconds for rx_gain and seed_drv. hr3_mismatch and
+hr5_mismatch read the lo bench's 20 mismatch samples that phase_sigma already runs.
 
 `make model` fits the model at CORNER (tt by default) and prints the fitted parameters, both IPs' figures at
 860 MHz, 0.4 Vpp and agreement_deg. `make sweep` fits the model at every corner at 470, 665 and 860 MHz,
