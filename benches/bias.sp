@@ -2,17 +2,22 @@ Tracking bias driven by the receiver and loaded by the cascade's limit devices
 
 .param vdd=1.2 fin=860e6 vin=0.4
 .param alpha=0.3 csc_side=5.97u
-.param start=10n burst=80n finish=220n
+.param start=10n burst=80n finish=220n tedge=60p
 .param periods={floor(burst*fin)} stop={start + periods/fin}
+.param after=8n window=2n     ; short no-input window after the last input edge
 .csparam fin_value={fin}
 .csparam vdd_value={vdd}
 .csparam alpha_value={alpha}
 .csparam start_value={start}
 .csparam stop_value={stop}
 .csparam finish_value={finish}
+.csparam after_value={after}
+.csparam window_value={window}
+.csparam off_edge_value={stop + tedge}
 .include ../circuits/octave_rx.sp
 .include ../circuits/octave_seed.sp
 .include ../circuits/octave_bias.sp
+.include seed_drivers.sp
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -24,6 +29,12 @@ vmid mid 0 {vdd/2}
 vburst source middle sin(0 {vin/2} {fin} {start})
 vcancel middle 0 sin(0 {-vin/2} {fin} {stop})
 rsource source lo_in 50
+
+* RECEIVER OFFSET
+* With no input the receiver's chain rests at the rails, which way set by its offset. 0.1 uA through the
+* 210 kOhm feedback resistor is an offset of about 21 mV at the gain inverters, a mismatch that a real
+* receiver has, and leaves ck high and ckb low at rest, so phase1 stays on after the stop.
+ioffset 0 xrx.gate dc 100n
 
 * RECEIVER AND ITS LOAD
 xrx lo_in outp outn vdd 0 octave_rx
@@ -60,6 +71,23 @@ xunitn drainn vbn 0 0 sg13_lv_nmos w=1u l=0.5u ng=2
 vsensep drainp mid 0
 xunitp drainp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 
+* STOP WITH BOTH PHASES OFF
+* A second bias, clocked through seed chains for the same burst. ck and ckb stop low together, so neither
+* phase is on after the stop.
+vckoff pckoff 0 pulse(0 {vdd} {start} {tedge} {tedge} {0.5/fin-tedge} {1/fin} {periods})
+vckboff pckboff 0 pulse(0 {vdd} {start + 0.5/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin} {periods})
+xckoff pckoff ckoff vdd 0 seed_chain
+xckboff pckboff ckboff vdd 0 seed_chain
+xdutoff ckoff ckboff vbnoff vbpoff vdd 0 octave_bias
+xloadnoff mid vbnoff 0 0 sg13_lv_nmos w=0.72u l=0.5u m=670
+xloadpoff mid vbpoff vdd vdd sg13_lv_pmos w=1.44u l=0.5u m=670
+xrailnoff vbnoff 0 cparasitic c=353f
+xrailpoff vbpoff 0 cparasitic c=349f
+vsensenoff mid drainnoff 0
+xunitnoff drainnoff vbnoff 0 0 sg13_lv_nmos w=1u l=0.5u ng=2
+vsensepoff drainpoff mid 0
+xunitpoff drainpoff vbpoff vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+
 * CAPACITANCE PROBE
 * A copy of one switched capacitor on a slow ramp, so its value at the corner is its current over the slope.
 vramp ramp 0 pwl(0 0 {finish} {vdd})
@@ -69,7 +97,7 @@ xprobe ramp 0 cap_cmim w={csc_side} l={csc_side}
 set num_threads=1
 let period = 1/fin_value
 let tstep = period/200
-save i(vsensen) i(vsensep) i(vbias) i(vramp)
+save i(vsensen) i(vsensep) i(vbias) i(vramp) i(vsensenoff) i(vsensepoff) v(outp)
 tran $&tstep $&finish_value 0 $&tstep
 
 * TRACKING
@@ -139,25 +167,59 @@ echo "settling_ns = $&settling_n_ns"
 echo "settling_ns = $&settling_p_ns"
 
 * NO INPUT
-* Before the input starts, with the receiver at rest, and over the last 5 ns of the run, about 125 ns after it stopped.
+* Before the input starts, with the receiver at rest, shortly after each kind of stop and over the last 5 ns
+* of the run, about 125 ns after the input stopped. The receiver's last edge can come a few ns after the
+* input stops, as its coupling settles, so the held stop is timed from the last crossing of ck.
 let idle_from = start_value - 5e-9
 let stopped_from = finish_value - 5e-9
+let half = vdd_value/2
+meas tran last_edge when v(outp)=$&half cross=LAST
+let held_from = last_edge + after_value
+let held_to = held_from + window_value
+let off_from = off_edge_value + after_value
+let off_to = off_from + window_value
 meas tran idle_n avg i(vsensen) from=$&idle_from to=$&start_value
 meas tran idle_p avg i(vsensep) from=$&idle_from to=$&start_value
+meas tran held_n avg i(vsensen) from=$&held_from to=$&held_to
+meas tran held_p avg i(vsensep) from=$&held_from to=$&held_to
+meas tran off_n avg i(vsensenoff) from=$&off_from to=$&off_to
+meas tran off_p avg i(vsensepoff) from=$&off_from to=$&off_to
 meas tran stopped_n avg i(vsensen) from=$&stopped_from to=$&finish_value
 meas tran stopped_p avg i(vsensep) from=$&stopped_from to=$&finish_value
+meas tran stopped_off_n avg i(vsensenoff) from=$&stopped_from to=$&finish_value
+meas tran stopped_off_p avg i(vsensepoff) from=$&stopped_from to=$&finish_value
+let last_edge_ns = 1e9*(last_edge - stop_value)
 let idle_n_ua = 1e6*idle_n
 let idle_p_ua = 1e6*idle_p
+let held_n_ua = 1e6*held_n
+let held_p_ua = 1e6*held_p
+let off_n_ua = 1e6*off_n
+let off_p_ua = 1e6*off_p
 let stopped_n_ua = 1e6*stopped_n
 let stopped_p_ua = 1e6*stopped_p
+let stopped_off_n_ua = 1e6*stopped_off_n
+let stopped_off_p_ua = 1e6*stopped_off_p
+echo "last_edge_ns = $&last_edge_ns"
 echo "idle_n_ua = $&idle_n_ua"
 echo "idle_p_ua = $&idle_p_ua"
+echo "held_n_ua = $&held_n_ua"
+echo "held_p_ua = $&held_p_ua"
+echo "off_n_ua = $&off_n_ua"
+echo "off_p_ua = $&off_p_ua"
 echo "stopped_n_ua = $&stopped_n_ua"
 echo "stopped_p_ua = $&stopped_p_ua"
+echo "stopped_off_n_ua = $&stopped_off_n_ua"
+echo "stopped_off_p_ua = $&stopped_off_p_ua"
 echo "no_input_ua = $&idle_n_ua"
 echo "no_input_ua = $&idle_p_ua"
+echo "no_input_ua = $&held_n_ua"
+echo "no_input_ua = $&held_p_ua"
+echo "no_input_ua = $&off_n_ua"
+echo "no_input_ua = $&off_p_ua"
 echo "no_input_ua = $&stopped_n_ua"
 echo "no_input_ua = $&stopped_p_ua"
+echo "no_input_ua = $&stopped_off_n_ua"
+echo "no_input_ua = $&stopped_off_p_ua"
 
 * POWER
 meas tran bias_current avg i(vbias) from=$&from_time to=$&stop_value

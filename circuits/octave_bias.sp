@@ -121,19 +121,25 @@ xholdp vbp_diode idle_p vdd vdd sg13_lv_pmos w=1u l=1u
 
 * STOP DETECTOR
 * Left to decay through their diodes, the rails fall out of step over about 30 ns after the input stops, and
-* a ring whose nodes all see equal inputs runs free on whichever polarity stays on. So while the input runs,
-* one phase or the other empties quiet in every half-period; once both phases stay off, quiet charges past
-* vdd/2 in about 2 ns and stopped empties both rails at once. The same holds the rails off while ck and ckb
-* sit at any static level. Each phase carries one equal gate.
-xquieta quiet phase1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xquietb quiet phase2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xquietup quiet bias_p vdd vdd sg13_lv_pmos w=1u l=1u          ; a copy of the 2 uA bias diode
-xclockedp clocked quiet vdd vdd sg13_lv_pmos w=1u l=0.13u
-xclockedn clocked quiet vss vss sg13_lv_nmos w=0.5u l=0.13u
+* a ring whose nodes all see equal inputs runs free on whichever polarity stays on. Each phase empties its own
+* quiet node in every period, and a half-size copy of the bias diode charges it. A phase that stays off past
+* the timeout, about twice its longest off time at 470 MHz, lets its node rise and the NOR pulls both rails
+* off. A receiver at rest sits at opposite rails with one phase held on, so the other phase's node trips.
+* Each phase carries one equal gate.
+xquieta quiet1 phase1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xquietupa quiet1 bias_p vdd vdd sg13_lv_pmos w=1u l=2u       ; 1 uA
+xquietb quiet2 phase2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xquietupb quiet2 bias_p vdd vdd sg13_lv_pmos w=1u l=2u
+xclockedpa clocked_mid quiet1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xclockedpb clocked quiet2 clocked_mid vdd sg13_lv_pmos w=2u l=0.13u
+xclockedna clocked quiet1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclockednb clocked quiet2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xstoppedp stopped clocked vdd vdd sg13_lv_pmos w=2u l=0.13u
 xstoppedn stopped clocked vss vss sg13_lv_nmos w=1u l=0.13u
-xstopn vbn stopped vss vss sg13_lv_nmos w=2u l=0.13u          ; vbn under 50 mV within 1.5 ns
-xstopp vbp clocked vdd vdd sg13_lv_pmos w=4u l=0.13u          ; vbp within 50 mV of vdd within 4 ns
+xreleasedp released stopped vdd vdd sg13_lv_pmos w=4u l=0.13u
+xreleasedn released stopped vss vss sg13_lv_nmos w=2u l=0.13u
+xstopn vbn stopped vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; vbn under 50 mV within 2 ns
+xstopp vbp released vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; vbp within 50 mV of vdd within 2 ns
 
 * NMOS RAIL TRIM
 * A diode sits at Vds = Vgs while the loads sit near vdd/2, and 0.5 um devices make that a 5 % error over the
