@@ -5,17 +5,27 @@
 .include ../circuits/octave_bias.sp
 
 .param vdd=1.2 fin=860e6 pattern=0
-.param tper={1/fin} tedge=60p cascade=6 measured=4
+.param tper={1/fin} tedge=60p cascade=6
 * The bias bench reads at most 44 ns to settle at 860 MHz and 57 ns at 470 MHz over the corners.
 .param settle={47n + 13n*(860e6 - fin)/390e6}
-.param tstop={settle + (cascade+measured)*tper} stop={floor(0.5*tstop/tper)}
+
+* STOP TIMING
+* Patterns 4 and 5 stop the input once the bias has settled. Edges are counted for 30 ns from the last input
+* edge plus three stage delays, where the saved window starts. The three delays are taken as one period,
+* since the last edge of stage 3 came 0.67 to 0.74 of a period after the last source edge where nothing ran on.
+.param stopped={pattern==4 || pattern==5} held={pattern==5}
+.param count={floor(settle*fin) + 1} last_edge={(count + 1)*tper + tedge} quiet_from={last_edge + tper}
+.param measured={stopped ? floor(30n*fin) + 1 : 4}
+.param tstop={stopped ? quiet_from + (measured+0.5)*tper : settle + (cascade+measured)*tper}
 
 * INPUT PATTERNS
 * Degrees of lag at the first stage's inputs. 0 is the plain seed (true on 7, 0, 1, 2, complement on 3 to 6).
 * 1 adds 15 degrees alternating between neighbours, the mark of the 135-degree sequence, and 15 degrees of the
-* leading sequence. 2 and 3 are the lagging pattern with node 3 early or late by 30 degrees. 4 is the plain
-* seed with the sources held static half way through the run.
-.param seed={pattern==0 || pattern==4}
+* leading sequence. 2 and 3 are the lagging pattern with node 3 early or late by 30 degrees. 4 and 5 are the
+* plain seed, stopped. 4 leaves every source low, so neither phase of the bias is on. 5 leaves the true sources
+* and ck high and the complements and ckb low, as a receiver resting at opposite rails leaves its outputs,
+* with phase1 held on. Its true sources start high and run half a period late, so they end high.
+.param seed={pattern==0 || stopped}
 .param alt={pattern==1 ? 15 : 0} lead={pattern==1 ? 15 : 0}
 .param single={pattern==2 ? -30 : pattern==3 ? 30 : 0}
 .param ph0={seed ? 0 : 0 + alt}
@@ -26,26 +36,26 @@
 .param ph5={seed ? 180 : 225 - alt + lead}
 .param ph6={seed ? 180 : 270 + alt}
 .param ph7={seed ? 0 : 315 - alt - lead}
-.param cycles={pattern==4 ? stop : 1000}
+.param cycles={stopped ? count : 1000}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * SOURCES
-vs0 p0 0 pulse(0 {vdd} {(1 + ph0/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
-vs1 p1 0 pulse(0 {vdd} {(1 + ph1/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
-vs2 p2 0 pulse(0 {vdd} {(1 + ph2/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs0 p0 0 pulse({held*vdd} {(1-held)*vdd} {(1 + ph0/360 + held/2)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs1 p1 0 pulse({held*vdd} {(1-held)*vdd} {(1 + ph1/360 + held/2)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs2 p2 0 pulse({held*vdd} {(1-held)*vdd} {(1 + ph2/360 + held/2)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 vs3 p3 0 pulse(0 {vdd} {(1 + ph3/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 vs4 p4 0 pulse(0 {vdd} {(1 + ph4/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 vs5 p5 0 pulse(0 {vdd} {(1 + ph5/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 vs6 p6 0 pulse(0 {vdd} {(1 + ph6/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
-vs7 p7 0 pulse(0 {vdd} {(1 + ph7/360)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vs7 p7 0 pulse({held*vdd} {(1-held)*vdd} {(1 + ph7/360 + held/2)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 xseeds p0 p1 p2 p3 p4 p5 p6 p7 a0 a1 a2 a3 a4 a5 a6 a7 vaux 0 seed_drivers
 
 * BIAS
 * Clocked by the plain true and complement, as the receiver clocks it, and stopped with the inputs
-vck pck 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
+vck pck 0 pulse({held*vdd} {(1-held)*vdd} {(1 + held/2)*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 vckb pckb 0 pulse(0 {vdd} {1.5*tper} {tedge} {tedge} {tper/2-tedge} {tper} {cycles})
 xck pck ck vaux 0 seed_chain
 xckb pckb ckb vaux 0 seed_chain

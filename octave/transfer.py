@@ -9,7 +9,8 @@ from octave.measure import (MEASURED_PERIODS, MeasureError, crossings, mean_phas
                             read_columns, unwrap_phases)
 
 STAGES = (1, 2, 3)
-STOPPED_PATTERN = 4
+STOPPED_PATTERNS = (4, 5)
+STOPPED_WINDOW = 30e-9  # the deck saves this much after the last input edge plus three stage delays
 SMALLEST_INPUT_DEG = 0.05  # below this the ratio of errors says nothing
 
 
@@ -35,25 +36,27 @@ def smallest_swing(columns, stage, vdd, start, stop):
     return min((columns[name][window].max() - columns[name][window].min()) / vdd for name in node_names(stage))
 
 
-def edge_count(columns, level, start, stop):
+def stopped_edges(columns, level, start):
     time = columns["time"]
-    total = 0
-    for stage in STAGES:
-        for name in node_names(stage):
-            for rising in (True, False):
-                total += int(np.sum((crossings(time, columns[name], level, rising) >= start)))
-    return total
+    edges = [t for stage in STAGES for name in node_names(stage) for rising in (True, False)
+             for t in crossings(time, columns[name], level, rising) if t >= start]
+    return len(edges), max(edges, default=start) - start
 
 
 def transfer(columns, frequency, vdd, stopped=False):
     time = columns["time"]
     stop = time[-1]
+    level = vdd / 2
+    if stopped:
+        if stop - time[0] < STOPPED_WINDOW:
+            raise MeasureError(f"the run holds {1e9 * (stop - time[0]):.2f} ns after the stop, less than "
+                               f"{1e9 * STOPPED_WINDOW:.0f}")
+        count, last = stopped_edges(columns, level, time[0])
+        return {"stopped_edges": count, "run_on_ns": 1e9 * last}
+
     start = stop - MEASURED_PERIODS / frequency
     if start < time[0]:
         raise MeasureError(f"the run holds {(stop - time[0]) * frequency:.2f} periods, fewer than {MEASURED_PERIODS}")
-    level = vdd / 2
-    if stopped:
-        return {"stopped_edges": edge_count(columns, level, start, stop)}
 
     into = stage_phases(columns, 1, frequency, level, start, stop)
     out = stage_phases(columns, 2, frequency, level, start, stop)
@@ -76,14 +79,14 @@ def report(figures):
 
 def main(argv=None):
     parser = post_parser("python3 -m octave.transfer", __doc__, "transfer.txt")
-    parser.add_argument("--pattern", help=f"input pattern, {STOPPED_PATTERN} for the stopped input (default: $SIGNOFF_PATTERN)")
+    parser.add_argument("--pattern", help="input pattern, 4 or 5 for a stopped input (default: $SIGNOFF_PATTERN)")
     args = parser.parse_args(argv)
     try:
         data, frequency, vdd = post_inputs(args, "transfer.txt")
         pattern = _pattern(args.pattern or os.environ.get("SIGNOFF_PATTERN", "0"))
         names = [name for stage in STAGES for name in node_names(stage)]
         columns = read_columns(data, required=names)
-        print(report(transfer(columns, frequency, vdd, stopped=pattern == STOPPED_PATTERN)))
+        print(report(transfer(columns, frequency, vdd, stopped=pattern in STOPPED_PATTERNS)))
     except MeasureError as error:
         print(f"Error: octave.transfer: {error}", file=sys.stderr)
         return 1

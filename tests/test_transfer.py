@@ -9,20 +9,20 @@ FIN = 860e6
 VDD = 1.2
 
 
-def stage_case(errors, high=None, stuck=()):
-    return {"fin": FIN, "vdd": VDD, "periods": 6, "start_deg": 10.0, "rise_ps": 60.0, "error_deg": errors,
+def stage_case(errors, high=None, stuck=(), periods=6):
+    return {"fin": FIN, "vdd": VDD, "periods": periods, "start_deg": 10.0, "rise_ps": 60.0, "error_deg": errors,
             "duty_pct": [50.0] * 8, "low": [0.0] * 8, "high": high or [VDD] * 8, "order": list(range(8)),
             "stuck": list(stuck)}
 
 
 def render(stages, tmp_path, drop=None):
     """wrdata text with the nodes of three stages, s1_0 ... s3_7."""
-    stop = 6 / FIN
+    stop = max(case["periods"] for case in stages.values()) / FIN
     shapes = {}
     for stage, case in stages.items():
         for k in range(8):
             shapes[f"s{stage}_{k}"] = (case, waveform(case, k))
-    grid = np.unique(np.concatenate([times for _, (times, _) in shapes.values()] + [np.linspace(0, stop, 241)]))
+    grid = np.unique(np.concatenate([times for _, (times, _) in shapes.values()] + [np.linspace(0, stop, 40 * round(stop * FIN) + 1)]))
     grid = grid[(grid >= 0) & (grid <= stop)]
     names = [name for name in shapes if name != drop]
     columns = [grid]
@@ -72,11 +72,19 @@ def test_swing_is_the_smallest_of_the_third_stage(tmp_path):
 
 
 def test_stopped_input_counts_every_edge(tmp_path):
-    still = stage_case([0.0] * 8, stuck=range(8))
-    assert figures({1: still, 2: still, 3: still}, tmp_path, stopped=True) == {"stopped_edges": 0}
-    running = stage_case([0.0] * 8, stuck=[k for k in range(8) if k != 2])
-    # four measured periods, one rising and one falling edge each
-    assert figures({1: still, 2: running, 3: still}, tmp_path, stopped=True)["stopped_edges"] == 8
+    still = stage_case([0.0] * 8, stuck=range(8), periods=27)
+    assert figures({1: still, 2: still, 3: still}, tmp_path, stopped=True) == {"stopped_edges": 0, "run_on_ns": 0.0}
+    running = stage_case([0.0] * 8, stuck=[k for k in range(8) if k != 2], periods=27)
+    result = figures({1: still, 2: running, 3: still}, tmp_path, stopped=True)
+    # 27 periods of 1.16 ns, one rising and one falling edge each
+    assert result["stopped_edges"] == 54
+    assert 30 < result["run_on_ns"] < 27e9 / FIN
+
+
+def test_a_stopped_window_under_30_ns_fails(tmp_path):
+    still = stage_case([0.0] * 8, stuck=range(8), periods=25)
+    with pytest.raises(MeasureError, match="less than 30"):
+        figures({1: still, 2: still, 3: still}, tmp_path, stopped=True)
 
 
 def test_a_stuck_node_fails(tmp_path):
