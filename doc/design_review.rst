@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reading, a second reading later added two cases, and a review of the
-first circuit added R-01 to R-15, and a review of the drawn cascade R-16 to R-21 (R-16, R-19 and R-21 are
-taken up here, R-20 in part, R-17 and R-18 not yet). This table keeps each finding with its failing case, its
-severity, what was done and what covers it. Figures are schematic.
+first circuit added R-01 to R-15, and a review of the drawn cascade R-16 to R-21 (R-16 to R-19 and R-21 are
+taken up here, R-20 in part). This table keeps each finding with its failing case, its severity, what was
+done and what covers it. Figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ severity, what was done and what covers it. Figures are schematic.
    * - R-08
      - More coupling adds node load where the 1.08 V corners already stopped.
      - serious
-     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With every input held, octave_invl ties with the ring and complement, and the ring ran free for 15 to 25 ns while the rails decayed out of step after a stop. A stop detector in octave_bias now starts pulling both rails off about 3 ns after the last input edge, and no node moves later than 4 ns after that edge (doc/failures.rst, Tracking corrector).
+     - The node load stays near the first cut's (switches at 0.13 um). Nodes of stages 3 and 7 are held above 90 % of vdd at 1.08 V. With every input held, octave_invl ties with the ring and complement, and the ring ran free for 15 to 25 ns while the rails decayed out of step after a stop. A stop detector in octave_bias pulls both rails off 2.0 to 4.7 ns after the last input edge, and no node moves later than 5.6 ns after that edge (R-17, R-18).
      - Rows stage_swing_low_supply, last_stage_swing_low_supply and stage_stopped.
    * - R-09
      - Series-switched width would slow the upper band.
@@ -124,7 +124,7 @@ severity, what was done and what covers it. Figures are schematic.
    * - R-13
      - A capacitor dumped into a diode tracks vdd - Vgs, and overlapping clocks pass charge.
      - serious
-     - C_sc is emptied to vss and refilled from x, servoed to 0.3 vdd by a two-stage amplifier; the phases are NOR gates of ck and ckb, never on together, with equal loads. While neither phase switches, a stop detector holds both rails off.
+     - C_sc is emptied to vss and refilled from x, servoed to 0.3 vdd by a two-stage amplifier; the phases are NOR gates of ck and ckb, never on together, with equal loads. When either phase stops switching, a stop detector holds both rails off.
      - Rows bias_tracking, bias_stability, bias_static_input and bias_no_input.
    * - R-14
      - One filter pole cannot give low ripple and fast settling.
@@ -149,18 +149,33 @@ severity, what was done and what covers it. Figures are schematic.
        hr5_corners, duty_corners, function_corners and the bias rows), and middle_stage_swing_low_supply at the
        two at 1.08 V.
    * - R-17
-     - The stop detector empties the rails only when both phases stay off, while a receiver at rest holds one
+     - The stop detector emptied the rails only when both phases stayed off, while a receiver at rest holds one
        phase on (16 of 16 mismatch samples at tt), so the units still carried 11.3 and 21.8 uA 5 ns after such
        a stop at ss_cold, 860 MHz.
      - serious
-     - Not taken up yet. The planned fix stops the bias when either phase holds still past its timeout.
-     - Nothing yet. stage_stopped and bias_no_input run with both phases off only.
+     - Each phase empties a node of its own, and either node tripping pulls both rails off, so the bias stops
+       when either phase holds still. The timeout is 3.0 to 4.7 ns against at most 1.19 ns that a phase stays
+       off at 470 MHz, and a running input leaves clocked within 36 mV of vdd (scratch bias runs at six
+       corners, doc/failures.rst, Tracking corrector). The vbp pull-up is 16 um, so the rails are off within
+       8 ns of the last input edge. The bias bench stops its receiver held (ck high, ckb low, from a 21 mV
+       offset at the gain inverters) and a second bias with both phases off, and reads the no-input current 8
+       to 10 ns after each stop: at most 0.0044 uA. Tracking -7.76 to +6.23 %, ripple at most 0.48 %,
+       settling at most 55.2 ns (ss_hot, 470 MHz), power 0.960 mW at tt, 860 MHz (bias, tt, ss_cold, ss_hot
+       and ff_cold, 470 and 860 MHz); bias_loop at tt: 0.0002 uA with static inputs, phase margin 69.3 to 72.0
+       degrees. The whole IP at tt, 860 MHz, 0.4 Vpp reads 0.309 degrees (lo, extracted cascade, signoff sim),
+       as before.
+     - Rows bias_no_input (both stops) and stage_stopped (patterns 4 and 5).
    * - R-18
-     - stage_stopped counts edges 24 to 30 ns after the input stops, so a run-on of 15 to 25 ns passes.
+     - stage_stopped counted edges 24 to 30 ns after the input stopped, so a run-on of 15 to 25 ns passed.
      - serious
-     - Not taken up yet. The planned fix stops the input after the bias has settled and counts from the last
-       input edge plus three stage delays.
-     - Nothing yet.
+     - The input stops after the bias has settled, and edges are counted for 30 ns from the last input edge
+       plus three stage delays (one period), with both phases off (pattern 4) and with phase1 held (pattern
+       5). With the detector taken out (scratch copy, stage_transfer at ss_cold, 860 MHz) the row reads 64
+       edges running on for 20.0 ns (pattern 4) and 9 edges for 6.8 ns (pattern 5); at tt, 860 MHz 56 and 9.
+       With the detector it still reads 0 to 27 edges (stage_transfer, tt, ss_cold, ff_cold, 470 and 860 MHz),
+       since the stage's ring runs on until the detector has timed out, at most 4.4 ns into the window. Not
+       met.
+     - Row stage_stopped, pending (signoff/pending).
    * - R-19
      - The drivers' first stage was octave_invl's old switch, so the seventh stage was lighter than the
        others and last_stage_swing measured the fastest stage. The seeds carried 8 fF of top-level wire on top

@@ -129,6 +129,78 @@ While the input runs the detector only loads each phase with one small gate: the
 by at most 0.09 points of percent and its settling by at most 0.03 ns (tt, ss_cold, sf_low, ff_cold, 470 and
 860 MHz, signoff sim).
 
+**The stop detector missed a receiver at rest.** The detector above pulled the rails off only when both
+phases stayed off, but a receiver with no input rests at opposite rails with one phase on (design review,
+R-17). The bias bench's own receiver does so as well, with outp low at tt and ff_cold and high at ss_cold.
+After such a stop at tt, 470 MHz the units still carried 14.0 uA (nmos) and 18.0 uA (pmos) 4 ns later, and
+the pmos unit 5.9 uA after 20 ns (scratch run of the bias bench, schematic). Cause: both phases emptied one
+node, which the held phase kept empty.
+Fix: each phase empties a node of its own, charged by a 1 uA copy of the bias diode (1 um by 2 um), and a NOR
+of the two nodes pulls both rails off when either trips. Each phase still carries one 0.5 um gate. Scratch
+runs of the bias bench at 470 MHz with the detector's nodes saved (schematic) give the margin below. The
+timeout is taken from the held-off phase's last edge to the fall of clocked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Longest off time while running (ns)
+     - Node peak while running (V)
+     - Lowest clocked while running (V)
+     - Timeout (ns)
+   * - tt
+     - 1.14
+     - 0.26
+     - 1.171
+     - 3.65
+   * - ss_cold
+     - 1.18
+     - 0.21
+     - 1.058
+     - 4.65
+   * - ss_hot
+     - 1.19
+     - 0.22
+     - 1.058
+     - 4.34
+   * - ff_cold
+     - 1.13
+     - 0.33
+     - 1.284
+     - 3.04
+   * - fs_low
+     - 1.19
+     - 0.24
+     - 1.054
+     - 3.56
+   * - sf_low
+     - 1.19
+     - 0.24
+     - 1.058
+     - tripped while the receiver settled
+
+First try, not kept: the 2 uA copy (1 um by 1 um) on each node tripped 1.6 ns after the phase's last edge at
+ff_cold, 470 MHz, but while running its node reached 0.65 V and clocked fell to 1.24 V of 1.32 V, too near
+the trip.
+With the 4 um pull-up on vbp, driven from clocked, the pmos unit still carried 0.060 uA at tt, 860 MHz and
+0.259 uA at ss_cold, 470 MHz 8 to 10 ns after the last input edge, over the 0.05 uA of bias_no_input (bias,
+signoff sim). Fix: a 16 um pull-up driven by an inverter of its own, and a 4 um pull-down on vbn. The bias
+bench then reads at most 0.0044 uA in that window (ss_hot, 860 MHz, held phase) at tt, ss_cold, ss_hot and
+ff_cold, 470 and 860 MHz (signoff sim). The tracking, ripple, settling and power of those runs are in the
+design review (R-17).
+
+**The cascade runs on while the detector times out.** With the input stopped after the bias has settled,
+and node edges counted from the last input edge plus three stage delays (one period) for 30 ns,
+stage_stopped counts 0 to 27 edges (stage_transfer, tt, ss_cold and ff_cold, 470 and 860 MHz, patterns 4
+and 5, signoff sim, schematic). The last node edge comes up to 4.4 ns into that window (ss_cold, 860 MHz,
+phase1 held) and never later. Cause: with its inputs held and the rails still on, every stage's octave_invl
+ties with its ring and complement, so the ring runs at about the input's frequency until the detector has
+pulled the rails off. The detector cannot trip sooner than a phase's off time at 470 MHz (up to 1.19 ns),
+and it trips 2.0 to 4.7 ns after the last input edge on this bench. With the stop held with phase1 on, the
+cascade stops cleanly at 470 MHz at all three corners and at ff_cold, 860 MHz.
+Not fixed. A stage that stops when its inputs hold needs octave_invl to outweigh its ring, which was tried
+above (3.5 units) and cost decay. The row stays pending with these figures.
+
 **C_sc of 50 fF ran the stage too fast at 470 MHz.** The whole IP read 1.66 degrees at tt and 1.81 at
 ff_cold at 470 MHz, over the 1.5-degree limit at tt, with 1.0 and 0.9 degrees at ss_hot and ss_cold at
 860 MHz. With 45 fF the ends swapped (0.94 and 0.89 against 1.42 and 1.55). Fix: 47 fF, which read 1.16 to

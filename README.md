@@ -174,8 +174,10 @@ of the schematic estimate.
 | vss | ground | |
 
 The IP works from -20 to 85 C with no trim, and has no control input. With no input the tracking bias
-turns the correctors' current off, and the cascade comes to rest within 3 to 4 ns of the input's last edge
-(row stage_stopped; 100 ns scratch runs of stage_transfer at tt and ss_cold, 860 MHz, schematic).
+turns the correctors' current off once either phase has held still for 3 to 5 ns, and the cascade comes to
+rest within 5.6 ns of the input's last edge (stage_transfer, patterns 4 and 5, tt, ss_cold and ff_cold, 470
+and 860 MHz, signoff sim, schematic). Until then the correctors' rings run on at about the input's
+frequency, which row stage_stopped does not allow (design review, R-18).
 
 ## Using it
 
