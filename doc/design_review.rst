@@ -162,8 +162,10 @@ done and what covers it. Figures are schematic.
        to 10 ns after each stop: at most 0.0044 uA. Tracking -7.76 to +6.23 %, ripple at most 0.48 %,
        settling at most 55.2 ns (ss_hot, 470 MHz), power 0.960 mW at tt, 860 MHz (bias, tt, ss_cold, ss_hot
        and ff_cold, 470 and 860 MHz); bias_loop at tt: 0.0002 uA with static inputs, phase margin 69.3 to 72.0
-       degrees. The whole IP at tt, 860 MHz, 0.4 Vpp reads 0.309 degrees (lo, extracted cascade, signoff sim),
-       as before.
+       degrees. At the seven other corners of signoff/octave.toml the bias bench reads at most 0.0064 uA with
+       no input (fs_low, 860 MHz) and tracking -7.76 to +6.23 %, ripple at most 0.53 % and settling at most
+       55.2 ns over all eleven. The whole IP at tt, 860 MHz, 0.4 Vpp reads 0.309 degrees (lo, extracted
+       cascade, signoff sim), as before.
      - Rows bias_no_input (both stops) and stage_stopped (patterns 4 and 5).
    * - R-18
      - stage_stopped counted edges 24 to 30 ns after the input stopped, so a run-on of 15 to 25 ns passed.

@@ -187,7 +187,9 @@ With the 4 um pull-up on vbp, driven from clocked, the pmos unit still carried 0
 signoff sim). Fix: a 16 um pull-up driven by an inverter of its own, and a 4 um pull-down on vbn. The bias
 bench then reads at most 0.0044 uA in that window (ss_hot, 860 MHz, held phase) at tt, ss_cold, ss_hot and
 ff_cold, 470 and 860 MHz (signoff sim). The tracking, ripple, settling and power of those runs are in the
-design review (R-17).
+design review (R-17). Against the detector before it, tracking moved by at most 0.02 points of percent, and
+settling grew by 0.8 ns at tt, 860 MHz (31.08 to 31.88 ns) and by 1.2 ns at ss_hot, 470 MHz (53.97 to 55.20
+ns, the slowest point), with the receiver now starting from rest at opposite rails (bias, signoff sim).
 
 **The cascade runs on while the detector times out.** With the input stopped after the bias has settled,
 and node edges counted from the last input edge plus three stage delays (one period) for 30 ns,
