@@ -196,7 +196,7 @@ done and what covers it. Figures are schematic.
      - Rows on each bench. lo_startup stops at 160 ns, about 20 ns after the slowest start (ss_hot), steps at a
        50th of a period at a tolerance of 1e-3 and keeps only its last periods, so a run takes 1.5 to 5
        minutes. seed_drv judges the driver's current against its power budget. A new bench, lo_restart, stops
-       the input for 200 ns and starts it again. CI has not been timed since.
+       the input for 200 ns and starts it again. The README records the CI time.
      - Rows startup_order (ss_hot and ff_cold, 470 and 860 MHz), restart_order (tt and ss_cold, 860 MHz),
        rx_gain_cold and driver_current. The CI time in the README.
    * - R-21

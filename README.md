@@ -155,21 +155,19 @@ order stood from 135 and 139 ns at ss_hot (860 and 470 MHz) and from 80 and 94 n
 
 Stopped for 200 ns after the lo bench's whole run and started again, the IP has all eight outputs in place
 over the four periods that end 47 ns after the restart at tt and ss_cold, 860 MHz (row restart_order,
-lo_restart), at 0.24 and 3.24 degrees. At ss_cold this holds with no margin, since the window that ends
-1.6 ns earlier has seven outputs in place. At tt the order stands from 35 ns after the restart.
+lo_restart), at 0.25 and 3.68 degrees. At ss_cold this holds with little margin: before the stop detector
+was changed (design review, R-17), the window that ended 1.6 ns earlier had seven outputs in place.
 
-The receiver comes to rest with one phase held, so the stop detector does not fire (design review, R-17),
-and the rails decay through their diodes:
+The receiver comes to rest with one phase held, and the stop detector now fires on it. The rails read as
+below (lo_restart, `signoff sim`, extracted cascade, with the detector of this version):
 
 | Into the stop | vbn, tt | vbn, ss_cold | vdd - vbp, tt | vdd - vbp, ss_cold |
 |---|---|---|---|---|
-| 5 ns | 0.533 V | 0.609 V | 0.768 V | 0.804 V |
-| 20 ns | 0.302 V | 0.422 V | 0.591 V | 0.643 V |
-| 100 ns | 0.041 V | 0.028 V | 0.079 V | 0.128 V |
-| 200 ns, at the restart | 0.041 V | 0.027 V | 0.015 V | 0.003 V |
+| 5 ns | 0.031 V | 0.610 V | 0.097 V | 0.804 V |
+| 20 ns | 0.003 V | 0.003 V | 0.000 V | 0.000 V |
+| 200 ns, at the restart | 0.003 V | 0.002 V | 0.000 V | 0.000 V |
 
-Meanwhile the outputs go on toggling for 8.6 to 15.5 ns (tt) and 15.1 to 30.8 ns (ss_cold) after the
-input's last edge. With the input stopped the IP draws 267 uA at tt and 60 uA at ss_cold.
+With the input stopped the IP draws 297 uA at tt and 62 uA at ss_cold.
 
 ## Layout
 
