@@ -419,6 +419,13 @@ at a switch's gate and no operating point at ss_cold and sf_high (gmin and sourc
 with no input the bias holds every limit device off, so the cascade's nodes hang on leakage alone, which at
 -20 C leaves the matrix nearly singular. Fix: rshunt of 1e10 ohm in both configurations' options, at most
 0.13 nA on a node against tens of microamps of limited current; the schematic runs are unchanged by it.
+With the stop detector that fires on one held phase, the rails are pulled off harder at the operating point,
+and mismatch sample 1 of the lo bench (tt, 860 MHz, 0.4 Vpp) found no operating point again, with the matrix
+singular at a limit device's inner node and the step failing at the receiver's output (signoff run of
+signoff/octave.toml in .ci/run of commit 14acae1). Fix: rshunt of 1e9 ohm in signoff/octave.toml, at most
+1.3 nA on a node. All 20 samples then ran: sigma of phi_k 0.87 degrees on average, HR3 and HR5 at least
+41.09 and 40.96 dB (signoff sim of lo, tt, 860 MHz, 0.4 Vpp, extracted). The nominal run's max |phi_k| moved
+from 0.309 to 0.331 degrees.
 
 **The bias settles later with the heavier rails.** The rails now carry 1.44 times the gate area and the drawn
 cascade's 350 fF of wiring, and the bias bench settles in up to 56.7 ns (ss_hot, 470 MHz) against 49.2 ns.

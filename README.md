@@ -61,6 +61,12 @@ Over the eight corners of the set, 470 and 860 MHz, 0.2 and 1.0 Vpp (same run, e
 | Sigma of phi_k, 20 mismatch samples (phase_sigma) | 0.98 deg | tt, 860 MHz, 0.4 Vpp | 1.5 deg, 1.0 deg stretch |
 | HR3 and HR5 over the same 20 samples (hr3_mismatch, hr5_mismatch) | 40.3 and 40.5 dB worst, 46.1 and 46.2 dB mean | tt, 860 MHz, 0.4 Vpp | 28 dB at every sample |
 
+With the stop detector of this version and rshunt at 1e9 ohm (doc/failures.rst, Drawn cascade), the 20
+samples read a sigma of phi_k of 0.87 degrees on average, HR3 and HR5 of 41.09 and 40.96 dB at worst and
+45.90 and 45.73 dB on average, and the nominal run 0.331 degrees (signoff sim of lo, tt, 860 MHz, 0.4 Vpp,
+extracted). The new devices in octave_bias move the order of the mismatch draws, so the samples are not
+those of the run above.
+
 At the three crossing corners, where the MIM and the wiring sit at opposite ends of the kit's cap corner,
 the alike seeds do not hold (same run):
 
