@@ -165,7 +165,8 @@ lo_restart), at 0.25 and 3.68 degrees. At ss_cold this holds with little margin:
 was changed (design review, R-17), the window that ended 1.6 ns earlier had seven outputs in place.
 
 The receiver comes to rest with one phase held, and the stop detector now fires on it. The rails read as
-below (lo_restart, `signoff sim`, extracted cascade, with the detector of this version):
+below (lo_restart, `signoff sim`, extracted cascade, with the detector of this version and rshunt still at
+1e10 ohm):
 
 | Into the stop | vbn, tt | vbn, ss_cold | vdd - vbp, tt | vdd - vbp, ss_cold |
 |---|---|---|---|---|
@@ -224,10 +225,12 @@ Two commands do all the set-up on a fresh machine (Python packages from requirem
 check of signoff/octave.toml took 2343 s, its two faults 748 s and the spec check of
 signoff/octave_cascade.toml 260 s) in .ci/run on a clean clone of commit 176d5d9 with an empty HOME on 8
 cores. That is over the 45 minutes aimed at. The 44 extracted lo runs over the eleven corners and the 20
-mismatch samples on the extraction take most of it. With the rows of this version and the trimmed stage, selection and model benches, .ci/run on a clean
-clone of commit 14acae1 with an empty HOME took 43 minutes (2588 s; spec check of signoff/octave.toml
-2277 s, its faults 147 s, signoff/octave_cascade.toml 143 s). That run failed on one mismatch sample with no
-operating point, which rshunt of 1e9 ohm mends (doc/failures.rst, Drawn cascade). hr3_mismatch and hr5_mismatch read the lo bench's 20 mismatch samples that phase_sigma already runs.
+mismatch samples on the extraction take most of it. With the rows of this version and the trimmed stage,
+selection and model benches, .ci/run on a clean clone of commit 14acae1 with an empty HOME took 43 minutes
+(2588 s; spec check of signoff/octave.toml 2277 s, its faults 147 s, signoff/octave_cascade.toml 143 s).
+That run failed on one mismatch sample with no operating point, which rshunt of 1e9 ohm mends
+(doc/failures.rst, Drawn cascade). hr3_mismatch and hr5_mismatch read the lo bench's 20 mismatch samples
+that phase_sigma already runs.
 
 `make model` fits the model at CORNER (tt by default) and prints the fitted parameters, both IPs' figures at
 860 MHz, 0.4 Vpp and agreement_deg. `make sweep` fits the model at every corner at 470, 665 and 860 MHz,
