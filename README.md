@@ -229,7 +229,11 @@ mismatch samples on the extraction take most of it. With the rows of this versio
 selection and model benches, .ci/run on a clean clone of commit 14acae1 with an empty HOME took 43 minutes
 (2588 s; spec check of signoff/octave.toml 2277 s, its faults 147 s, signoff/octave_cascade.toml 143 s).
 That run failed on one mismatch sample with no operating point, which rshunt of 1e9 ohm mends
-(doc/failures.rst, Drawn cascade). hr3_mismatch and hr5_mismatch read the lo bench's 20 mismatch samples
+(doc/failures.rst, Drawn cascade). .ci/run on a clean clone of commit 6ff836c, with that fix, passed in 42
+minutes (2500 s; spec check 2174 s, faults 164 s, signoff/octave_cascade.toml 144 s), with signoff/octave.toml
+OPEN on its pending rows only and octave_cascade PASS. In that run the 20 samples gave the figures above
+(sigma of phi_k 0.87 degrees on average, HR3 and HR5 at least 41.09 and 40.96 dB), and max |phi_k| at tt
+read 1.20 and 0.331 degrees at 470 and 860 MHz (extracted cascade). hr3_mismatch and hr5_mismatch read the lo bench's 20 mismatch samples
 that phase_sigma already runs.
 
 `make model` fits the model at CORNER (tt by default) and prints the fitted parameters, both IPs' figures at
