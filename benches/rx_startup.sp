@@ -1,8 +1,9 @@
 Receiver start-up from a supply ramp with the input applied
 
-* The defaults are the slowest case. At 0.2 Vpp and 860 MHz the first stage has the least gain and
-* the least overdrive, so the outputs reach both rails last while the coupling capacitor charges
-* to the trip point.
+* The defaults of input level and frequency are the slowest case. At 0.2 Vpp and 860 MHz the first
+* stage has the least gain and the least overdrive, so the outputs reach both rails last while the
+* coupling capacitor charges to the trip point. That charging goes on during the 200 ns supply ramp,
+* so the figure holds for this ramp: a faster ramp starts the receiver later.
 .param vdd=1.2
 .param vin=0.2
 .param fin=860e6

@@ -263,8 +263,9 @@ Crossings of the specification's ranges beyond the corner set:
      - bcs
 
 - Receiver (rx_loop, rx_startup, rx_gain at each crossing): phase margin 75.1 to 83.6 degrees, start-up 0 to
-  19.3 ns (ss_cold_bcs), gain to fb 4.81 at ss_cold_bcs and 8.4 to 10.0 elsewhere, outp and outn swing 101.6
-  to 105.0 % of vdd, edge skew within 4.0 ps. Rows rx_stability and rx_startup hold there.
+  19.3 ns from the bench's 200 ns supply ramp (ss_cold_bcs), gain to fb 4.81 at ss_cold_bcs and 8.4 to 10.0
+  elsewhere, outp and outn swing 101.6 to 105.0 % of vdd, edge skew within 4.0 ps. Rows rx_stability and
+  rx_startup hold there.
 - Bias (bias and bias_loop at 470 and 860 MHz, run again with the stop detector): tracking -3.9 to +6.7 %,
   ripple at most 0.81 %, settling at most 51.1 ns (ss_cold_bcs, 470 MHz, against the row's 60 ns), phase
   margin 65.3 to 83.5 degrees, at most 0.041 uA on a unit with no input and 0.012 uA with a static input

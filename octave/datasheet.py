@@ -30,6 +30,12 @@ SWEEP_FIELDS = ["corner", "fin_hz", "phase_error_deg", "hr3_db", "hr5_db", "duty
 HISTOGRAM_FIELDS = ["sample", "phase_error_deg", "phase_sigma_deg", "hr3_db", "hr5_db", "error"]
 JITTER_FIELDS = ["corner", "fin_hz", "block", "count", "noise_mv", "gain", "input_slope_v_per_ns", "jitter_fs"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# Conditions of a bench that a row's own words leave out but its figure depends on. rx_startup's bench
+# ramps the supply over 200 ns (its ramp parameter), while the input's coupling capacitor charges toward
+# the trip point, so a faster ramp starts the receiver later.
+CONDITIONS = {
+    "rx_startup": "from a 200 ns supply ramp; a faster ramp takes longer",
+}
 SOURCES = {
     "model": "model",
     "extracted": "extracted cascade",
@@ -698,7 +704,8 @@ def performance(rows, runs):
         where = pretty_where(row.worst[0]) if row.worst else ""
         if row.partial:
             where += f" ({len(row.missing)} points gave no figure)" if row.missing else ""
-        table.append([f"`{row.name}`", row.spec.get("about", ""), limit_text(row.spec), row.worst_text(), where,
+        about = ", ".join(part for part in (row.spec.get("about", ""), CONDITIONS.get(row.name)) if part)
+        table.append([f"`{row.name}`", about, limit_text(row.spec), row.worst_text(), where,
                       SOURCES[row.source], row.run, row.status()])
     text = markdown_table(["Row", "Figure", "Limit", "Worst", "Where", "Source", "Run", "Status"], table)
     text += "\n\nRuns:\n\n" + "\n".join(f"- {label}: {run_text} (`{path}`)" for label, (run_text, path) in runs.items())

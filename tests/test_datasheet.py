@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -112,6 +113,13 @@ def test_generate_whole_datasheet(tmp_path):
     assert "pending" not in text.split("## Plots")[1].split("## Added jitter")[0]
     for plot in ("phase_harmonics.png", "mismatch.png", "duty_power.png"):
         assert 0 < (tmp_path / "doc" / "plots" / plot).stat().st_size < datasheet.PLOT_LIMIT_BYTES
+
+
+def test_rx_startup_condition_names_its_bench_ramp():
+    deck = (datasheet.ROOT / "benches" / "rx_startup.sp").read_text()
+    ramp = re.search(r"^\.param ramp=(\d+)n\s*$", deck, re.MULTILINE)
+    assert ramp, "benches/rx_startup.sp sets no ramp in ns"
+    assert f"from a {ramp.group(1)} ns supply ramp" in datasheet.CONDITIONS["rx_startup"]
 
 
 def test_missing_sweep_fails_unless_allowed(tmp_path):

@@ -94,7 +94,7 @@ of commit 176d5d9, whose circuits are those of 7a945ee:
 | Block figure | Value | Bench |
 |---|---|---|
 | Receiver loop phase margin | 75.6 to 83.5 deg | rx_loop, eleven corners |
-| Receiver start-up after 90 % of supply | 0 to 26.3 ns | rx_startup, eleven corners |
+| Receiver start-up after 90 % of a 200 ns supply ramp; a faster ramp takes longer (70.8 ns at ss_cold from a 20 ns ramp, one signoff sim run of rx_startup on 0159aa6) | 0 to 26.3 ns | rx_startup, eleven corners |
 | Bias unit current against 2 alpha C_sc vdd f | -7.8 to +6.2 % (limit 10 %) | bias, eleven corners, 470 and 860 MHz |
 | Ripple on a limited unit current | at most 0.58 % peak to peak (limit 2 %) | bias, eleven corners |
 | Bias settling from the input's start | 21.3 to 54.0 ns (limit 60 ns) | bias, eleven corners |

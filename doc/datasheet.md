@@ -94,7 +94,7 @@ Every row of the specification, with its worst figure over the points at which i
 | `function_typ` | Outputs rail to rail and in phase order, typical | at least 8 outputs | 8 outputs | tt, 470 MHz, 0.4 Vpp | extracted cascade | R1 | met |
 | `function_corners` | Outputs rail to rail and in phase order, every corner | at least 8 outputs | 0 outputs | ss_hot_mimlow, 860 MHz, 1 Vpp (2 points gave no figure) | extracted cascade | R1 | unmet (pending) |
 | `rx_stability` | Phase margin of the receiver's feedback loop | at least 60 deg | 75.57 deg | ss_cold_mimlow | schematic | R1 | met |
-| `rx_startup` | Receiver start-up after the supply reaches 90 percent | at most 500 ns | 26.28 ns | ss_cold | schematic | R1 | met |
+| `rx_startup` | Receiver start-up after the supply reaches 90 percent, from a 200 ns supply ramp; a faster ramp takes longer | at most 500 ns | 26.28 ns | ss_cold | schematic | R1 | met |
 | `model_agreement` | Model against transistors, max \|phi_k\| at 860 MHz, typical | at most 0.5 deg | 0.0497 deg | tt | model | R1 | met |
 | `hr3_typ_stretch` | HR3 at typical, stretch | at least 40 dB | 44.01 dB | tt, 470 MHz, 0.4 Vpp | extracted cascade | R1 | stretch, met |
 | `hr5_typ_stretch` | HR5 at typical, stretch | at least 40 dB | 44.08 dB | tt, 470 MHz, 0.4 Vpp | extracted cascade | R1 | stretch, met |
@@ -106,14 +106,20 @@ Every row of the specification, with its worst figure over the points at which i
 | `stage_decay_corners` | Worst phase error out of the middle of three stages over the error into it, at the window's ends | at most 0.65 | 0.4817 | ss_cold, 860 MHz, pattern 1 | schematic | R1 | met |
 | `stage_swing_low_supply` | Smallest swing of the third stage's nodes at 1.08 V | at least 90 % | 92.14 % | ss_hot, 860 MHz, pattern 0 | schematic | R1 | met |
 | `middle_stage_swing_low_supply` | Smallest swing of the fourth stage's nodes in the whole IP at 1.08 V | at least 90 % | 90.76 % | ss_hot_mimlow, 860 MHz, 1 Vpp (2 points gave no figure) | extracted cascade | R1 | unmet (pending) |
-| `stage_stopped` | Node edges of three stages in four periods after the input and the bias clock stop | at most 0 edges | 0 edges | tt, 470 MHz, pattern 4 | schematic | R1 | met |
+| `stage_stopped` | Node edges of three stages in 30 ns after the input and the bias clock stop, from the last input edge plus three stage delays, with both phases off and with one held | at most 0 edges | 0 edges | tt, 470 MHz, pattern 4 | schematic | R1 | unmet (pending) |
 | `bias_tracking` | Limited unit current of both rails against 2 alpha C_sc vdd f, at the end of a burst from the receiver | at least -10 and at most 10 % | -7.759 % | ss_hot, 860 MHz | schematic | R1 | met |
 | `bias_ripple` | Ripple on the limited unit current of both rails, peak to peak over four periods | at most 2 % | 0.5837 % | sf_high, 470 MHz | schematic | R1 | met |
-| `bias_no_input` | Limited unit current with the receiver at rest, before the input starts and 125 ns after it stops | at least -0.05 and at most 0.05 uA | 0.01661 uA | fs_low, 470 MHz | schematic | R1 | met |
+| `bias_no_input` | Limited unit current with no input: before the start, 8 to 10 ns after the last input edge with one phase held and with both off, and 125 ns later | at least -0.05 and at most 0.05 uA | 0.01661 uA | fs_low, 470 MHz | schematic | R1 | met |
 | `bias_static_input` | Limited unit current with ck and ckb held at equal static levels from vss to vdd | at least -0.05 and at most 0.05 uA | 0.005306 uA | fs_low, 470 MHz | schematic | R1 | met |
 | `bias_stability` | Phase margin of the tracking bias's amplifier, with no input and with the capacitors' average load | at least 60 deg | 63.96 deg | ss_hot_mimlow, 860 MHz | schematic | R1 | met |
 | `bias_startup` | Time from the input's start until both limited unit currents stay within 2 percent | at most 60 ns | 53.97 ns | ss_hot, 470 MHz | schematic | R1 | met |
 | `bias_power` | Supply power of octave_bias at 860 MHz, typical | at most 1 mW | 0.9594 mW | tt, 860 MHz | schematic | R1 | met |
+| `startup_order` | Outputs rail to rail and in the lagging order at the end of a start from a 20 ns supply ramp, no operating point | at least 8 outputs | none |  | extracted cascade |  | no figure |
+| `restart_order` | Outputs rail to rail and in the lagging order one bias settling time after the input restarts from a 200 ns stop | at least 8 outputs | none |  | extracted cascade |  | no figure |
+| `rx_gain_cold` | Receiver gain at 860 MHz from lo_in to the self-biased inverter's output | at least 4 V/V | none |  | schematic |  | no figure |
+| `driver_current` | One output driver into its mixer switch gate and wire at 860 MHz, an eighth of the drivers' 2.5 mW at 1.2 V | at most 0.26 mA | none |  | schematic |  | no figure |
+| `hr3_mismatch` | HR3 of the 1:sqrt2:1 sum at each mismatch sample, 860 MHz, typical | at least 28 dB | none |  | extracted cascade |  | no figure |
+| `hr5_mismatch` | HR5 of the 1:sqrt2:1 sum at each mismatch sample, 860 MHz, typical | at least 28 dB | none |  | extracted cascade |  | no figure |
 | `model_agreement_low` | Model against transistors, max \|phi_k\| at 470 MHz, typical, where the cascade leaves most error | at most 0.5 deg | 0.6083 deg | tt, 470 MHz, 0.4 Vpp | model | R1 | unmet (pending) |
 | `model_agreement_corner` | Model against transistors, max \|phi_k\| at the worst corner of phase_corners, 470 MHz | at most 0.5 deg | 1.124 deg | sf_high, 470 MHz, 0.2 Vpp | model | R1 | unmet (pending) |
 | `cascade_outputs` | Extracted cascade alone from the plan's seed, outputs rail to rail and in the lagging order | at least 8 outputs | 8 outputs | tt, 470 MHz, seedcase 0 | extracted cascade | R2 | met |
@@ -146,6 +152,8 @@ The worst figure of each row that runs at more than one corner. An empty cell is
 | `bias_static_input` | 0.000243 | 0.00047 | 0.00059 | 0.000172 | 0.00107 | 6.94e-05 | 0.00531 | 0.000101 | 0.00059 | 0.00047 | 0.000172 |
 | `bias_stability` | 69.6 | 68 | 71.6 | 69 | 65.7 | 70.8 | 67.4 | 70.8 | 69.5 | 64 | 71.1 |
 | `bias_startup` | 36 | 54 | 46.9 | 38.4 | 49.5 | 34.5 | 47 | 32.3 | 50.3 | 53.3 | 33.8 |
+| `startup_order` |  | none |  | none |  |  |  |  |  |  |  |
+| `restart_order` | none |  | none |  |  |  |  |  |  |  |  |
 | `cascade_outputs` | 8 |  | 8 | 8 |  |  |  |  |  |  |  |
 
 ## Plots
@@ -219,8 +227,9 @@ Made by:
 - `function_corners` (at least 8 outputs). Worst figure 0 outputs at ss_hot_mimlow, 860 MHz, 1 Vpp. Missed only at ss_hot_mimlow, 860 MHz (2 and 0 outputs in place at 0.2 and 1.0 Vpp) and ss_cold_mimlow, 860 MHz (no figure); 8 outputs at every other point. Cause as phase_corners.
 - `cascade_selection_phase` (at most 0.5 deg). Worst figure 0.7861 deg at tt, 470 MHz, seedcase 0. 0.79 degrees from the plan's seed and 0.73 from the seed with leading content at tt, 470 MHz (0.28 to 0.37 at 860 MHz), against the 0.5-degree design target; all six cases select (cascade_selection met). With C_sc at 54 fF the stage runs faster against the period at 470 MHz and corrects less there.
 - `middle_stage_swing_low_supply` (at least 90 %). Worst figure 90.76 % at ss_hot_mimlow, 860 MHz, 1 Vpp. No figure at ss_cold_mimlow, 860 MHz, where lo0 has no edge; 90.8 % at ss_hot_mimlow, 860 MHz and at least 94.4 % at the four 1.08 V corners of the set. Cause as phase_corners.
-- `model_agreement_low` (at most 0.5 deg). Worst figure 0.6083 deg at tt, 470 MHz, 0.4 Vpp. 0.608 degrees (model 0.539 against transistors 1.147, tt, 470 MHz, 0.4 Vpp), after three recorded attempts at the fit (design failures, Behavioural model). The stage bench that sets the corrector drive agrees within 0.02 on the share of an error passed on, but in the whole IP the transistor cascade keeps 1.5 to 2 times the model's error from the third stage on.
-- `model_agreement_corner` (at most 0.5 deg). Worst figure 1.124 deg at sf_high, 470 MHz, 0.2 Vpp. 1.124 degrees (model 1.449 against transistors 2.573, sf_high, 470 MHz, 0.2 Vpp), after three recorded attempts. Cause as model_agreement_low.
+- `stage_stopped` (at most 0 edges). Worst figure 0 edges at tt, 470 MHz, pattern 4. 27 edges at ss_cold, 860 MHz with both phases off, and 0 to 13 elsewhere (tt, ss_cold, ff_cold, 470 and 860 MHz, patterns 4 and 5). Counted from the last input edge plus three stage delays, the window catches the stage's ring running on at about the input's frequency until the stop detector has pulled the rails off, which it cannot do before a phase's off time at 470 MHz; the last node edge comes at most 4.4 ns into the window and none after it (design failures, Tracking corrector).
+- `model_agreement_low` (at most 0.5 deg). Worst figure 0.6083 deg at tt, 470 MHz, 0.4 Vpp. 0.584 degrees (model 0.557 against transistors 1.142, tt, 470 MHz, 0.4 Vpp, signoff run in .ci/run of 14acae1; 0.608 before the fit's steps were coarsened), after three recorded attempts at the fit (design failures, Behavioural model). The stage bench that sets the corrector drive agrees within 0.02 on the share of an error passed on, but in the whole IP the transistor cascade keeps 1.5 to 2 times the model's error from the third stage on.
+- `model_agreement_corner` (at most 0.5 deg). Worst figure 1.124 deg at sf_high, 470 MHz, 0.2 Vpp. 1.127 degrees (model 1.433 against transistors 2.560, sf_high, 470 MHz, 0.2 Vpp, same run), after three recorded attempts. Cause as model_agreement_low.
 
 Parts of the specification not built yet:
 
